@@ -1,0 +1,60 @@
+preamp gain and bandwidth, electrode to out
+
+* supplies and references
+vsup vdd 0 {vdd}
+vcmsrc vcmsrc 0 {vcm}
+rcm vcmsrc vcm 100
+vrefp vrefp 0 {vcm+vref/2}
+vrefn vrefn 0 {vcm-vref/2}
+vsum sum 0 0.6
+
+* electrode model, with 1 TOhm across each Ce for a DC path
+vel elsrc 0 dc 0 ac 1
+rel elsrc e1 10k
+cel e1 elec 1n
+rhel e1 elec 1T
+vref refsrc 0 dc 0
+rref refsrc e2 10k
+cref e2 refp 1n
+rhref e2 refp 1T
+
+xdut elec refp out out vcm ib1 ib2 vdd 0 preamp_core
+
+* OTA reference diodes
+xib1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+xib2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+
+* modulator input in the sampling phase
+xmux out vcm vcm vcm 0 0 sp sn tst tstb rst rstb vdd 0 testmux
+xsmp sp sum vcm vrefp vrefn 0 vdd vdd 0 vdd 0 0 vdd vdd 0 sampler
+
+.control
+op
+let out_err = abs(v(out) - 0.6)
+if out_err > 0.05
+  echo "no figures: out sits at $&v(out) V, the operating point is off"
+  quit
+end
+
+ac dec 20 1u 100meg
+let gain_db = 1e99
+let gmax = 1e99
+let f_high = 1e99
+let f_low = 1e99
+meas ac gain_db find vdb(out) at=1k
+meas ac gmax max vdb(out)
+let g3 = gmax - 3
+meas ac f_low when vdb(out)=g3 rise=1
+meas ac f_high when vdb(out)=g3 fall=last
+if gain_db < 1e98
+  echo "gain_db = $&gain_db"
+end
+if f_high < 1e98
+  let f_high_khz = f_high/1e3
+  echo "f_high_khz = $&f_high_khz"
+end
+if f_low < 1e98
+  echo "f_low_hz = $&f_low"
+end
+.endc
+.end

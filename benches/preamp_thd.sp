@@ -1,0 +1,62 @@
+* preamp_thd: 1 mV, 1 kHz through the electrode model, preamp driving the clocked input of integ1
+.include $ROOT/benches/thd_bits.inc
+
+* supplies and references through their source impedance
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+vcmsource cmsource 0 {vcm}
+rcm cmsource vcm 100
+ccm vcm 0 100n
+vrefpsource refpsource 0 {vcm + vref/2}
+rrefp refpsource vrefp 20
+crefp vrefp 0 100n
+vrefnsource refnsource 0 {vcm - vref/2}
+rrefn refnsource vrefn 20
+crefn vrefn 0 100n
+
+* integ1's summing node, held near its virtual-ground level
+vsumsource sumsource 0 0.6
+rsum sumsource sum 100
+
+* 1.024 MHz clock, 2 ns edges, and the modulator's bits for this tone
+vclock clocksource 0 pulse(0 {vdd} 488.28125n 2n 2n 486.28125n 976.5625n)
+rclock clocksource clk 50
+rbit bitsource bit 1k
+rbitb bitbsource bitb 1k
+
+* electrode model, 1 mV at 1 kHz
+* The node between Ce and Cin has no DC path, so 1 TOhm across each Ce
+* gives the operating point one; it is far above Ce's impedance at 1 kHz.
+velec elecsource 0 sin(0 1m 1k)
+re1 elecsource e1 10k
+ce1 e1 elec 1n
+rhold1 e1 elec 1T
+vref refsource 0 0
+re2 refsource e2 10k
+ce2 e2 ref 1n
+rhold2 e2 ref 1T
+
+xdut elec ref out out vcm ib1 ib2 vdd 0 preamp_core
+
+* OTA reference diodes on the modulator bias outputs
+xib1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+xib2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+
+* modulator input: selector in recording mode, both integ1 branches
+xclock clk p1 p1b p1e p1eb p2 p2b cmp vdd 0 clockgen
+xmux out vcm vcm vcm 0 0 sp sn tst tstb rst rstb vdd 0 testmux
+xsamplep sp sum vcm vrefp vrefn bit bitb p1 p1b p1e p1eb p2 p2b vdd 0 sampler side=31.55u wsw=6u
+xsamplen sn sumn vcm vrefn vrefp bit bitb p1 p1b p1e p1eb p2 p2b vdd 0 sampler side=31.55u wsw=6u
+rsumn sumsource sumn 100
+
+.control
+save v(clk) v(out)
+tran 5n 5.01m
+let cycles = length(time)
+if cycles < 10
+  echo "preamp_thd: transient stopped early"
+  quit 1
+end
+wrdata thd.txt v(clk) v(out)
+.endc
+.end

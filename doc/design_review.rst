@@ -1,0 +1,104 @@
+Design review
+=============
+
+The channel plan was reviewed before any circuit was drawn, by readers who had
+only the requirements and the plan and who worked concrete cases by hand and
+with difference-equation models of the loop. A second reading of the plan
+added case S1. The table keeps every finding with the run that now covers it.
+"Pending" means the part that covers the finding is not built yet, and the
+finding stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Each p1 edge kicks the preamp output through Cs1. With only 0.5 pF on
+       the output it dips 0.27 V, the second stage cuts off, and the charge
+       left on Cc builds a one-sided error of about 10 mV (HD2 near -35 dB).
+     - high
+     - Reservoir Cres of 10 pF on the output keeps the dip under 60 mV.
+     - ``preamp_thd``: the preamp drives the clocked testmux and the integ1
+       input branch (sampler) with a live bit pattern, every corner.
+   * - R2
+     - The pseudo-resistors' third harmonic through Cf gives HD3 of -51 dB at
+       f_low = 100 Hz.
+     - high
+     - f_low at or under 20 Hz at ff_hot, where it is highest.
+     - ``preamp_thd`` and ``preamp_ac`` (f_low_hz) at ff_hot.
+   * - R3
+     - The SC common-mode feedback node and the summing nodes have no DC path,
+       so an operating point is set by leakage and the loop gain is taken
+       around a railed amplifier.
+     - high
+     - The loop benches settle with a clocked transient, hold those nodes
+       through bench-only 1 TOhm resistors for .op and .ac, and print the
+       output common-mode error (cm_err_mv, fails above 20 mV). The record and
+       test benches start them with .ic.
+     - ``int1_loop`` and ``int2_loop`` (cm_err_mv). The Tcl model benches and
+       their garbled-log test are pending with the model.
+   * - R4
+     - OTA1's input common mode follows the signal (0.5 to 0.7 V at
+       -6 dBFS), while a bench at 0.6 V alone would not show it.
+     - medium
+     - OTA1 works over 0.45 to 0.75 V; int1_loop prints the worst margin over
+       summing nodes at 0.5, 0.6 and 0.7 V.
+     - ``int1_loop`` (pm_deg is the worst of the three).
+   * - R5
+     - prodtest runs in d_cosim and draws no current, so the power row leaves
+       out the logic.
+     - low
+     - The datasheet lists the logic's power from the flow's report beside the
+       transistor figure.
+     - Pending with the logic flow.
+   * - R6
+     - The pseudo-resistor corner moves by about 1.4e4 from ss_cold to
+       ff_hot, so no 1 to 100 Hz window holds.
+     - high
+     - f_low at or under 20 Hz at ff_hot, millihertz accepted at ss_cold,
+       preamp_ac swept from 1 uHz, one period dropped before the THD FFT.
+     - ``preamp_ac`` (f_low_hz, gain_db) at every corner, ``preamp_thd``.
+   * - R7
+     - A start-up figure taken from the ramp's start or end could not pass,
+       and one taken against the run's own final current passed a dead bias.
+     - high
+     - start_us runs from the end of the ramp to the last entry into +-2% of
+       the current 50 us later, clamped at 0, with no figure when that current
+       is under half its design value; ramp_us of 0, 1 and 1000.
+     - ``bias_startup`` at 9 points.
+   * - R8
+     - CI time was counted without the faults and the drawn core.
+     - medium
+     - Faults aim at short rows; one test run is timed at ss_cold before the
+       other benches.
+     - CI's recorded wall time in ``doc/ci_time.rst``.
+   * - R9
+     - OTA1's flicker noise enters unshaped; with 1 um2 input devices SNDR at
+       ff_hot is 67.9 dB.
+     - medium
+     - OTA1 input devices of at least 16 um2, Cs1 = 1.5 pF, and the model
+       takes white and 1/f densities from .noise.
+     - ``cells/ota.spice`` device sizes; model_sndr is pending with the model.
+   * - R10
+     - At f_low = 100 Hz the pseudo-resistor noise is 1.26 uV, not 0.5 uV.
+     - low
+     - The 20 Hz bound of R6 brings it near 0.6 uV.
+     - ``preamp_noise`` at ff_hot.
+   * - R11
+     - Arithmetic slips in the power table, the gain budget and the area.
+     - low
+     - Power table corrected to 123 uA; up to 9 fF of layout parasitic across
+       Cf allowed; the 16 pF Miller capacitor added to the area.
+     - ``preamp_ac`` gain_db (on the extracted core once it is drawn).
+   * - S1
+     - After power-up at ss_cold the pseudo-resistors (about 800 TOhm) charge
+       Cin + Cf + Cp = 23 pF, a time constant of hours, and every preamp bench
+       starts from a settled operating point.
+     - high
+     - See the power-up note below.
+     - See below.

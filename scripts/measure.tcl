@@ -1,0 +1,253 @@
+# Measurement procedures shared by the bench post scripts
+package require Tcl 8.6
+package require math::fourier
+
+namespace eval measure {}
+
+# Any problem with the data ends the script with a non-zero exit, so a
+# garbled or missing file can never turn into a figure.
+proc measure::fail {message} {
+    puts stderr "measure: $message"
+    exit 1
+}
+
+# wrdata columns
+# ngspice writes a time column before every vector, so a file of n vectors
+# has 2n numbers a line; return the time column and one list per vector.
+proc measure::read_wrdata {path vectors} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set time {}
+    set columns [lrepeat $vectors {}]
+    set count 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 * $vectors} {
+            fail "$path: expected [expr {2 * $vectors}] numbers, got '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                fail "$path: not a number in '$line'"
+            }
+        }
+        set t [lindex $fields 0]
+        if {[llength $time] && $t < [lindex $time end]} {
+            fail "$path: time runs backwards at $t"
+        }
+        lappend time $t
+        for {set i 0} {$i < $vectors} {incr i} {
+            lset columns $i end+1 [lindex $fields [expr {2 * $i + 1}]]
+        }
+        incr count
+    }
+    if {$count < 2} {
+        fail "$path: no data"
+    }
+    return [list $time {*}$columns]
+}
+
+# Threshold crossings
+# Times at which a waveform crosses level in the given direction (rise or
+# fall), linearly interpolated between points.
+proc measure::crossings {time values level direction} {
+    set result {}
+    set n [llength $time]
+    for {set i 1} {$i < $n} {incr i} {
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$direction eq "rise"} {
+            set hit [expr {$v0 < $level && $v1 >= $level}]
+        } elseif {$direction eq "fall"} {
+            set hit [expr {$v0 > $level && $v1 <= $level}]
+        } else {
+            fail "unknown edge direction $direction"
+        }
+        if {$hit} {
+            set t0 [lindex $time [expr {$i - 1}]]
+            set t1 [lindex $time $i]
+            lappend result [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    return $result
+}
+
+# Value at an instant
+# Linear interpolation; times must lie inside the record and be ascending.
+proc measure::sample {time values instants} {
+    set result {}
+    set n [llength $time]
+    set i 1
+    foreach t $instants {
+        if {$t < [lindex $time 0] || $t > [lindex $time end]} {
+            fail "sample time $t lies outside the record"
+        }
+        while {$i < $n - 1 && [lindex $time $i] < $t} {
+            incr i
+        }
+        set t0 [lindex $time [expr {$i - 1}]]
+        set t1 [lindex $time $i]
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$t1 == $t0} {
+            lappend result $v1
+        } else {
+            lappend result [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $result
+}
+
+# Logic levels
+proc measure::to_bits {values level} {
+    set result {}
+    foreach v $values {
+        lappend result [expr {$v > $level ? 1 : 0}]
+    }
+    return $result
+}
+
+# Sinc-squared filter
+# Two cascaded moving averages of length n on a +-1 stream, computed at
+# every clock; the output is valid from sample 2n-2 on and lags by n-1.
+proc measure::sinc2 {bits n} {
+    set first {}
+    set sum 0.0
+    set window {}
+    foreach b $bits {
+        set x [expr {$b ? 1.0 : -1.0}]
+        lappend window $x
+        set sum [expr {$sum + $x}]
+        if {[llength $window] > $n} {
+            set sum [expr {$sum - [lindex $window 0]}]
+            set window [lrange $window 1 end]
+        }
+        lappend first [expr {$sum / $n}]
+    }
+    set second {}
+    set sum 0.0
+    set window {}
+    foreach x $first {
+        lappend window $x
+        set sum [expr {$sum + $x}]
+        if {[llength $window] > $n} {
+            set sum [expr {$sum - [lindex $window 0]}]
+            set window [lrange $window 1 end]
+        }
+        lappend second [expr {$sum / $n}]
+    }
+    return $second
+}
+
+# Normalised correlation
+# Means are removed first, so an offset in either record does not count.
+proc measure::correlation {a b} {
+    set n [llength $a]
+    if {$n != [llength $b] || $n < 2} {
+        fail "correlation of records of unequal or no length"
+    }
+    set mean_a 0.0
+    set mean_b 0.0
+    foreach x $a y $b {
+        set mean_a [expr {$mean_a + $x}]
+        set mean_b [expr {$mean_b + $y}]
+    }
+    set mean_a [expr {$mean_a / $n}]
+    set mean_b [expr {$mean_b / $n}]
+    set sab 0.0
+    set saa 0.0
+    set sbb 0.0
+    foreach x $a y $b {
+        set dx [expr {$x - $mean_a}]
+        set dy [expr {$y - $mean_b}]
+        set sab [expr {$sab + $dx * $dy}]
+        set saa [expr {$saa + $dx * $dx}]
+        set sbb [expr {$sbb + $dy * $dy}]
+    }
+    if {$saa <= 0.0 || $sbb <= 0.0} {
+        return 0.0
+    }
+    return [expr {$sab / sqrt($saa * $sbb)}]
+}
+
+# Harmonic distortion
+# The record must hold a whole number of periods of the fundamental, which
+# then falls exactly on bin `periods`; harmonics up to `order` are summed.
+proc measure::thd_db {values periods order} {
+    set n [llength $values]
+    if {$n & ($n - 1)} {
+        fail "FFT length $n is not a power of two"
+    }
+    if {$order * $periods >= $n / 2} {
+        fail "harmonic $order lies above the Nyquist bin"
+    }
+    set mean 0.0
+    foreach v $values {
+        set mean [expr {$mean + $v}]
+    }
+    set mean [expr {$mean / $n}]
+    set data {}
+    foreach v $values {
+        lappend data [list [expr {$v - $mean}] 0.0]
+    }
+    set spectrum [math::fourier::dft $data]
+    set power {}
+    foreach bin $spectrum {
+        lassign $bin re im
+        lappend power [expr {$re * $re + $im * $im}]
+    }
+    set fundamental [lindex $power $periods]
+    if {$fundamental <= 0.0} {
+        fail "no fundamental in the record"
+    }
+    set harmonics 0.0
+    for {set k 2} {$k <= $order} {incr k} {
+        set harmonics [expr {$harmonics + [lindex $power [expr {$k * $periods}]]}]
+    }
+    if {$harmonics <= 0.0} {
+        set harmonics 1e-300
+    }
+    return [expr {10.0 * log10($harmonics / $fundamental)}]
+}
+
+# Command-line options
+# Every option named in defaults must be given or keep its default; an
+# unknown option or a non-numeric value is an error.
+proc measure::options {argv defaults} {
+    array set value $defaults
+    if {[llength $argv] % 2} {
+        fail "options come in pairs: $argv"
+    }
+    foreach {key given} $argv {
+        set name [string trimleft $key -]
+        if {![info exists value($name)]} {
+            fail "unknown option $key"
+        }
+        if {![string is double -strict $given]} {
+            fail "option $key needs a number, got '$given'"
+        }
+        set value($name) $given
+    }
+    return [array get value]
+}
+
+# Run folder
+proc measure::run_file {name} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        fail "SIGNOFF_DIR is not set"
+    }
+    return [file join $::env(SIGNOFF_DIR) $name]
+}
+
+proc measure::env_number {name} {
+    if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
+        fail "environment variable $name is missing or not a number"
+    }
+    return $::env($name)
+}

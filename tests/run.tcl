@@ -1,0 +1,196 @@
+# Tests of the measurement scripts on synthetic records with known answers
+source [file join [file dirname [info script]] generate.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set scratch [file join $root build tests]
+file delete -force $scratch
+file mkdir $scratch
+
+set passed 0
+set failed 0
+set missed {}
+# Cases that fail today and are kept as listed misses
+set known_misses {}
+
+proc result {name ok detail} {
+    global passed failed missed known_misses
+    if {$ok} {
+        incr passed
+        puts "pass  $name"
+    } elseif {$name in $known_misses} {
+        lappend missed $name
+        puts "miss  $name  ($detail)"
+    } else {
+        incr failed
+        puts "FAIL  $name  ($detail)"
+    }
+}
+
+# One script run
+# Returns the exit status and output; the bench's variables are cleared
+# first, so a case sees only those it names.
+proc run_script {script folder arguments environment} {
+    global root
+    set command [list env -u SIGNOFF_VDD -u SIGNOFF_VTEST -u SIGNOFF_VREF SIGNOFF_DIR=$folder]
+    foreach {name value} $environment {
+        lappend command $name=$value
+    }
+    set status 0
+    if {[catch {exec {*}$command tclsh [file join $root scripts $script] {*}$arguments 2>@1} output]} {
+        set status 1
+    }
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return $value
+    }
+    return ""
+}
+
+proc case_folder {name} {
+    global scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    return $folder
+}
+
+# Expects a figure within [low, high]
+proc expect_figure {name script file_maker arguments environment figure_name low high} {
+    set folder [case_folder $name]
+    {*}$file_maker $folder
+    lassign [run_script $script $folder $arguments $environment] status output
+    set value [figure $output $figure_name]
+    if {$status != 0 || $value eq ""} {
+        result $name 0 "no figure: $output"
+        return
+    }
+    result $name [expr {$value >= $low && $value <= $high}] "$figure_name = $value, expected $low to $high"
+}
+
+# Expects a non-zero exit and no figure
+proc expect_failure {name script file_maker arguments environment figure_name} {
+    set folder [case_folder $name]
+    {*}$file_maker $folder
+    lassign [run_script $script $folder $arguments $environment] status output
+    result $name [expr {$status != 0 && [figure $output $figure_name] eq ""}] "status $status: $output"
+}
+
+set vdd 1.2
+set clock 1.024e6
+set period [expr {1.0 / $clock}]
+set pi [expr {acos(-1.0)}]
+
+# Tone records
+proc tone_record {frequency amplitude phase_deg clocks folder} {
+    global vdd period pi
+    set inputs {}
+    for {set k 0} {$k < $clocks} {incr k} {
+        set t [expr {($k + 0.5) * $period}]
+        lappend inputs [expr {$amplitude * sin(2.0 * $pi * $frequency * $t - $phase_deg * $pi / 180.0)}]
+    }
+    generate::clocked [file join $folder record.txt] $vdd $period [list [generate::modulator $inputs]]
+}
+
+set tone_env [list SIGNOFF_VDD $vdd]
+set tone_args {-tone 2000 -settle 64 -sinc 16}
+expect_figure tone_known tone_corr.tcl {tone_record 2000 0.5 0 600} $tone_args $tone_env tone_corr 0.95 1.0
+expect_figure tone_small_lag tone_corr.tcl {tone_record 2000 0.5 10 600} $tone_args $tone_env tone_corr 0.93 0.99
+expect_figure tone_lag_given tone_corr.tcl {tone_record 2000 0.5 40 600} {-tone 2000 -settle 64 -sinc 16 -preamp_deg 40} $tone_env tone_corr 0.95 1.0
+expect_figure tone_phase_error tone_corr.tcl {tone_record 2000 0.5 30 600} $tone_args $tone_env tone_corr -1.0 0.89
+expect_figure tone_swapped_sign tone_corr.tcl {tone_record 2000 -0.5 0 600} $tone_args $tone_env tone_corr -1.0 -0.9
+expect_figure tone_wrong_frequency tone_corr.tcl {tone_record 2500 0.5 0 600} $tone_args $tone_env tone_corr -1.0 0.6
+expect_figure tone_double_frequency tone_corr.tcl {tone_record 4000 0.5 0 600} $tone_args $tone_env tone_corr -0.3 0.3
+expect_figure tone_half_frequency tone_corr.tcl {tone_record 1000 0.5 0 600} $tone_args $tone_env tone_corr -1.0 0.7
+expect_figure tone_no_signal tone_corr.tcl {tone_record 2000 0.0 0 600} $tone_args $tone_env tone_corr -0.3 0.3
+expect_failure tone_short_record tone_corr.tcl {tone_record 2000 0.5 0 500} $tone_args $tone_env tone_corr
+expect_failure tone_missing_file tone_corr.tcl {list} $tone_args $tone_env tone_corr
+expect_failure tone_missing_vdd tone_corr.tcl {tone_record 2000 0.5 0 600} $tone_args {} tone_corr
+expect_failure tone_bad_option tone_corr.tcl {tone_record 2000 0.5 0 600} {-tone two} $tone_env tone_corr
+expect_failure tone_unknown_option tone_corr.tcl {tone_record 2000 0.5 0 600} {-frequency 2000} $tone_env tone_corr
+
+proc garble {name line folder} {
+    set handle [open [file join $folder $name] w]
+    puts $handle "1.0e-9 0.0 1.0e-9 0.0"
+    puts $handle $line
+    puts $handle "3.0e-9 0.0 3.0e-9 0.0"
+    close $handle
+}
+expect_failure tone_garbled_text tone_corr.tcl {garble record.txt "2.0e-9 0.0 2.0e-9 nan?"} $tone_args $tone_env tone_corr
+expect_failure tone_garbled_columns tone_corr.tcl {garble record.txt "2.0e-9 0.0 2.0e-9"} $tone_args $tone_env tone_corr
+expect_failure tone_time_backwards tone_corr.tcl {garble record.txt "0.5e-9 0.0 0.5e-9 0.0"} $tone_args $tone_env tone_corr
+
+# Serial count records
+# The count goes out MSB first with frame high, changing on rising edges.
+proc serial_record {count width lead folder {change rise}} {
+    global vdd period
+    set frame [lrepeat $lead 0]
+    set sdo [lrepeat $lead 0]
+    for {set i [expr {$width - 1}]} {$i >= 0} {incr i -1} {
+        lappend frame 1
+        lappend sdo [expr {($count >> $i) & 1}]
+    }
+    lappend frame 0 0 0
+    lappend sdo 0 0 0
+    generate::clocked [file join $folder test.txt] $vdd $period [list $sdo $frame] $change
+}
+
+proc density_env {vtest} {
+    return [list SIGNOFF_VDD 1.2 SIGNOFF_VTEST $vtest SIGNOFF_VREF 0.4]
+}
+expect_figure density_exact_high density.tcl {serial_record 192 9 5} {} [density_env 0.2] density_err 0.0 1e-6
+expect_figure density_exact_low density.tcl {serial_record 64 9 5} {} [density_env -0.2] density_err 0.0 1e-6
+expect_figure density_exact_zero density.tcl {serial_record 128 9 5} {} [density_env 0.0] density_err 0.0 1e-6
+expect_figure density_off_by_eight density.tcl {serial_record 200 9 5} {} [density_env 0.2] density_err 0.0312 0.0313
+expect_figure density_swapped_sign density.tcl {serial_record 64 9 5} {} [density_env 0.2] density_err 0.49 0.51
+expect_figure density_full_count density.tcl {serial_record 256 9 5} {} [density_env 0.0] density_err 0.49 0.51
+expect_failure density_short_frame density.tcl {serial_record 100 8 5} {} [density_env 0.0] density_err
+expect_failure density_long_frame density.tcl {serial_record 100 10 5} {} [density_env 0.0] density_err
+expect_failure density_no_frame density.tcl {serial_record 0 0 5} {} [density_env 0.0] density_err
+expect_failure density_missing_vtest density.tcl {serial_record 128 9 5} {} {SIGNOFF_VDD 1.2 SIGNOFF_VREF 0.4} density_err
+expect_failure density_missing_file density.tcl {list} {} [density_env 0.0] density_err
+expect_failure density_garbled density.tcl {garble test.txt "2.0e-9 0.0 2.0e-9 1.0 2.0e-9 x"} {} [density_env 0.0] density_err
+
+# A record read on the wrong edge: data that changes on falling edges and
+# is stable at rising ones reads shifted by one bit on the falling edge,
+# so 192 (011000000) must not come back as 192.
+proc shifted_case {} {
+    set folder [case_folder density_edge_sensitivity]
+    serial_record 192 9 5 $folder fall
+    lassign [run_script density.tcl $folder {} [density_env 0.2]] status output
+    set value [figure $output density_err]
+    result density_edge_sensitivity [expr {$value eq "" || $value > 0.1}] "density_err = $value on a record moved by half a clock"
+}
+shifted_case
+
+# Distortion records
+set harmonic2 0.0
+set harmonic3 0.0
+proc preamp_out {t} {
+    global pi harmonic2 harmonic3
+    set w [expr {2.0 * $pi * 1000.0 * $t}]
+    return [expr {0.6 + 0.2 * sin($w) + 0.2 * $harmonic2 * sin(2.0 * $w) + 0.2 * $harmonic3 * sin(3.0 * $w + 0.3)}]
+}
+proc thd_record {h2 h3 clocks folder} {
+    global harmonic2 harmonic3 vdd period
+    set harmonic2 $h2
+    set harmonic3 $h3
+    generate::analog [file join $folder thd.txt] $vdd $period $clocks preamp_out
+}
+set thd_env [list SIGNOFF_VDD $vdd]
+expect_figure thd_pure thd.tcl {thd_record 0.0 0.0 5200} {} $thd_env thd_db -400 -100
+expect_figure thd_second thd.tcl {thd_record 0.01 0.0 5200} {} $thd_env thd_db -40.1 -39.9
+expect_figure thd_third thd.tcl {thd_record 0.0 0.001 5200} {} $thd_env thd_db -60.1 -59.9
+expect_figure thd_double thd.tcl {thd_record 0.002 0.0 5200} {} $thd_env thd_db -54.1 -53.9
+expect_figure thd_both thd.tcl {thd_record 0.001 0.001 5200} {} $thd_env thd_db -57.1 -56.9
+expect_failure thd_short_record thd.tcl {thd_record 0.0 0.0 4000} {} $thd_env thd_db
+expect_failure thd_missing_file thd.tcl {list} {} $thd_env thd_db
+expect_failure thd_garbled thd.tcl {garble thd.txt "2.0e-9 0.0 2.0e-9 --"} {} $thd_env thd_db
+
+puts ""
+if {[llength $missed]} {
+    puts "listed misses: [join $missed {, }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
