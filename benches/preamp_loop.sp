@@ -20,6 +20,12 @@ rhref e2 refp 1T
 
 xdut elec refp out fbk vcm ib1 ib2 vdd 0 preamp_core
 
+* The inputs reach their bias only through the gigaohm chains, so the operating point
+* starts near the answer and the pivot limits are lowered for the kit resistor's
+* internal nodes, which carry almost no current.
+.include $ROOT/benches/preamp_nodeset.inc
+
+
 * Voltage injection is enough here: fbk sees about 100 fF, out sees Cres, so the
 * impedance ratio is over 1e4 at the crossover.
 vinj fbk out dc 0 ac 1

@@ -20,6 +20,12 @@ rhref e2 refp 1T noisy=0
 
 xdut elec refp out out vcm ib1 ib2 vdd 0 preamp_core
 
+* The inputs reach their bias only through the gigaohm chains, so the operating point
+* starts near the answer and the pivot limits are lowered for the kit resistor's
+* internal nodes, which carry almost no current.
+.include $ROOT/benches/preamp_nodeset.inc
+
+
 * OTA reference diodes
 xib1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xib2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u

@@ -38,6 +38,12 @@ rhold2 e2 ref 1T
 
 xdut elec ref out out vcm ib1 ib2 vdd 0 preamp_core
 
+* The inputs reach their bias only through the gigaohm chains, so the operating point
+* starts near the answer and the pivot limits are lowered for the kit resistor's
+* internal nodes, which carry almost no current.
+.include $ROOT/benches/preamp_nodeset.inc
+
+
 * OTA reference diodes on the modulator bias outputs
 xib1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xib2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u

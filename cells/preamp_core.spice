@@ -1,57 +1,128 @@
-* preamp core: capacitive-feedback amplifier with pseudo-resistor bias, level shifter and bias
+* Preamp core: capacitive-feedback amplifier, input bias, level shift and bias
 .subckt preamp_core inp inn out fbk vcm ib1 ib2 vdd vss
 
-xbias vdd vss vcm vbin vbp vbn vcasn vcasp ib1 ib2 bias
+xbias vdd vss vcm vbin vpr vbp vbn vcasn vcasp ib1 ib2 bias
 xota nnon ninv out vbp vcasn vcasp vdd vss preamp_ota
 
-* input and feedback capacitors
-xcin1 nnon inp cap_cmim w=57.74u l=57.74u ; 5 pF unit
-xcin2 nnon inp cap_cmim w=57.74u l=57.74u
-xcin3 nnon inp cap_cmim w=57.74u l=57.74u
-xcin4 nnon inp cap_cmim w=57.74u l=57.74u
-xcin5 ninv inn cap_cmim w=57.74u l=57.74u
-xcin6 ninv inn cap_cmim w=57.74u l=57.74u
-xcin7 ninv inn cap_cmim w=57.74u l=57.74u
-xcin8 ninv inn cap_cmim w=57.74u l=57.74u
-xcf1 vcm nnon cap_cmim w=8.165u l=8.165u ; 100 fF, gain 200
-xcf2 fbk ninv cap_cmim w=8.165u l=8.165u ; 100 fF, gain 200
+* input capacitors, 16 x 5 pF a side
+* Cin is four times the usual 20 pF because the gate tunnelling current of the input pair
+* (0.1 nA at tt, 0.25 nA at ff_hot) has full shot noise, and Cin divides it down.
+xcinnon1 nnon inp cap_cmim w=57.74u l=57.74u ; 5 pF unit
+xcinnon2 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon3 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon4 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon5 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon6 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon7 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon8 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon9 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon10 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon11 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon12 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon13 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon14 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon15 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon16 nnon inp cap_cmim w=57.74u l=57.74u
+xcininv1 ninv inn cap_cmim w=57.74u l=57.74u ; 5 pF unit
+xcininv2 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv3 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv4 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv5 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv6 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv7 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv8 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv9 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv10 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv11 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv12 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv13 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv14 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv15 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv16 ninv inn cap_cmim w=57.74u l=57.74u
+
+* feedback capacitors, 4 x 91 fF a side
+xcfnon1 vcm nnon cap_cmim w=7.78u l=7.78u
+xcfnon2 vcm nnon cap_cmim w=7.78u l=7.78u
+xcfnon3 vcm nnon cap_cmim w=7.78u l=7.78u
+xcfnon4 vcm nnon cap_cmim w=7.78u l=7.78u
+xcfinv1 fbk ninv cap_cmim w=7.78u l=7.78u ; Cin/Cf 215 less the electrode divider gives 46 dB
+xcfinv2 fbk ninv cap_cmim w=7.78u l=7.78u
+xcfinv3 fbk ninv cap_cmim w=7.78u l=7.78u
+xcfinv4 fbk ninv cap_cmim w=7.78u l=7.78u
 
 * reservoir on out
 xcres1 out vss cap_cmim w=57.74u l=57.74u ; 5 pF
-xcres2 out vss cap_cmim w=57.74u l=57.74u ; 5 pF
+xcres2 out vss cap_cmim w=57.74u l=57.74u
 
 * level shifter, twin of the vbin follower
-xmls1 vdd fbk ls vss sg13_lv_nmos w=20u l=1u ng=4 ad=3p as=4.5p pd=21.2u ps=31.8u ; twin of the vbin follower
+xmls1 vdd fbk ls vss sg13_lv_nmos w=20u l=1u ng=4 ad=3p as=4.5p pd=21.2u ps=31.8u ; same density as the vbin follower
 xmls2 ls vbn vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u ; 2 units, 2 uA
 
-* pseudo-resistor stacks
-xmpn1 vbin pn1 pn1 pn1 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpn2 pn1 pn1 pn2 pn1 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpn3 pn2 pn3 pn3 pn3 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpn4 pn3 pn3 pn4 pn3 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpn5 pn4 pn5 pn5 pn5 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpn6 pn5 pn5 pn6 pn5 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpn7 pn6 pn7 pn7 pn7 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpn8 pn7 pn7 pn8 pn7 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpn9 pn8 pn9 pn9 pn9 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpn10 pn9 pn9 pn10 pn9 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpn11 pn10 pn11 pn11 pn11 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpn12 pn11 pn11 nnon pn11 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpi1 ls pi1 pi1 pi1 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpi2 pi1 pi1 pi2 pi1 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpi3 pi2 pi3 pi3 pi3 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpi4 pi3 pi3 pi4 pi3 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpi5 pi4 pi5 pi5 pi5 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpi6 pi5 pi5 pi6 pi5 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpi7 pi6 pi7 pi7 pi7 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpi8 pi7 pi7 pi8 pi7 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpi9 pi8 pi9 pi9 pi9 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpi10 pi9 pi9 pi10 pi9 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpi11 pi10 pi11 pi11 pi11 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
-xmpi12 pi11 pi11 ninv pi11 sg13_lv_pmos w=0.15u l=20u ad=0.045p as=0.045p pd=0.9u ps=0.9u ; 12 in series hold f_low under 20 Hz at ff_hot
+* feedback divider, ls to vbin by 16
+* It multiplies the pseudo-resistor chain by 16 for the high-pass corner, so that the chain
+* can be low enough in value to carry the input gate current with a small drop.
+xrtop1 ls dv1 vss rhigh w=0.5u l=110u b=0 ; 5 x 300k
+xrtop2 dv1 dv2 vss rhigh w=0.5u l=110u b=0
+xrtop3 dv2 dv3 vss rhigh w=0.5u l=110u b=0
+xrtop4 dv3 dv4 vss rhigh w=0.5u l=110u b=0
+xrtop5 dv4 x vss rhigh w=0.5u l=110u b=0
+xrbot x vbin vss rhigh w=0.5u l=36.8u b=0 ; 100k
+
+* pseudo-resistor chains, inverting input to x and non-inverting input to vbin
+* Each element is a PMOS with its gate on vpr, so it conducts about 1 nA at every corner
+* and carries the input gate current. Twenty-four in series keep their shot noise low.
+xmpinv1 invc1 vpr ninv vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; one twenty-fifth of the vpr replica
+xmpinv2 invc2 vpr invc1 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv3 invc3 vpr invc2 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv4 invc4 vpr invc3 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv5 invc5 vpr invc4 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv6 invc6 vpr invc5 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv7 invc7 vpr invc6 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv8 invc8 vpr invc7 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv9 invc9 vpr invc8 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv10 invc10 vpr invc9 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv11 invc11 vpr invc10 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv12 invc12 vpr invc11 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv13 invc13 vpr invc12 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv14 invc14 vpr invc13 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv15 invc15 vpr invc14 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv16 invc16 vpr invc15 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv17 invc17 vpr invc16 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv18 invc18 vpr invc17 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv19 invc19 vpr invc18 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv20 invc20 vpr invc19 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv21 invc21 vpr invc20 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv22 invc22 vpr invc21 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv23 invc23 vpr invc22 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv24 x vpr invc23 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon1 nonc1 vpr nnon vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; one twenty-fifth of the vpr replica
+xmpnon2 nonc2 vpr nonc1 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon3 nonc3 vpr nonc2 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon4 nonc4 vpr nonc3 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon5 nonc5 vpr nonc4 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon6 nonc6 vpr nonc5 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon7 nonc7 vpr nonc6 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon8 nonc8 vpr nonc7 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon9 nonc9 vpr nonc8 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon10 nonc10 vpr nonc9 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon11 nonc11 vpr nonc10 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon12 nonc12 vpr nonc11 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon13 nonc13 vpr nonc12 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon14 nonc14 vpr nonc13 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon15 nonc15 vpr nonc14 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon16 nonc16 vpr nonc15 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon17 nonc17 vpr nonc16 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon18 nonc18 vpr nonc17 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon19 nonc19 vpr nonc18 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon20 nonc20 vpr nonc19 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon21 nonc21 vpr nonc20 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon22 nonc22 vpr nonc21 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon23 nonc23 vpr nonc22 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpnon24 vbin vpr nonc23 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * wire loads
-xcw1 nnon vss cparasitic c=20f
-xcw2 ninv vss cparasitic c=20f
+xcw1 nnon vss cparasitic c=30f
+xcw2 ninv vss cparasitic c=30f
 xcw3 out vss cparasitic c=20f
+xcw4 x vss cparasitic c=10f
 .ends preamp_core
