@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/channel.toml
 SIGNOFF := signoff
 
-.PHONY: all deps rtl test record signoff pending crossings clean
+.PHONY: all deps rtl test record signoff pending clean
 
 all: rtl
 
@@ -15,7 +15,7 @@ deps:
 	@for tool in ngspice iverilog vvp $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
--include mk/rtl.mk
+include mk/rtl.mk
 
 # Measurement scripts and logic
 test: deps rtl

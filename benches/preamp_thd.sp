@@ -4,6 +4,7 @@
 * supplies and references through their source impedance
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
+csupply vdd 0 100n
 vcmsource cmsource 0 {vcm}
 rcm cmsource vcm 100
 ccm vcm 0 100n
@@ -38,10 +39,10 @@ rhold2 e2 ref 1T
 
 xdut elec ref out out vcm ib1 ib2 vdd 0 preamp_core
 
-* The inputs reach their bias only through the gigaohm chains, so the operating point
-* starts near the answer and the pivot limits are lowered for the kit resistor's
-* internal nodes, which carry almost no current.
-.include $ROOT/benches/preamp_nodeset.inc
+* The clocked load keeps Newton from the chain operating point, so the preamp nodes are
+* held at their tt levels for the operating point and released at t = 0. At other corners
+* the levels are a few tens of mV off and the inputs drift during the run.
+.include $ROOT/benches/preamp_ic.inc
 
 
 * OTA reference diodes on the modulator bias outputs
@@ -55,9 +56,14 @@ xsamplep sp sum vcm vrefp vrefn bit bitb p1 p1b p1e p1eb p2 p2b vdd 0 sampler si
 xsamplen sn sumn vcm vrefn vrefp bit bitb p1 p1b p1e p1eb p2 p2b vdd 0 sampler side=31.55u wsw=6u
 rsumn sumsource sumn 100
 
+* Every clock edge costs about 60 time points, and at gear and reltol 1e-4 the run would
+* take over two hours. Trapezoidal steps at reltol 1e-3 and trtol 14 cut the points by 8
+* and move the sampled output by under 0.04 mV against gear at 1e-4.
+.option method=trap reltol=1e-3 trtol=14
+
 .control
 save v(clk) v(out)
-tran 5n 5.01m
+tran 5n 5.01m 0 50n
 let cycles = length(time)
 if cycles < 10
   echo "preamp_thd: transient stopped early"

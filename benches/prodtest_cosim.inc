@@ -7,6 +7,8 @@ aprodtest_in [clk rstn test bit] [prodtest_clk prodtest_rstn prodtest_test prodt
 .model prodtest_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-11 fall_delay=1e-11
 
 * logic
+* Icarus starts once per ngspice process. A second analysis in the same run (an op ahead
+* of the tran, say) finds no ports on the model and the logic silently stays idle.
 aprodtest [prodtest_clk prodtest_rstn prodtest_test prodtest_bit] [prodtest_mrst prodtest_sdo prodtest_frame] prodtest_rtl
 .model prodtest_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/prodtest"] delay=1e-10
 

@@ -5,16 +5,20 @@
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/prodtest_cosim.inc
 
+.param ramp=1u
+
 * supply and references through their source impedance
-vsupply supply 0 {vdd}
+* As in the test bench, everything ramps up from 0 V because the operating point at full
+* supply does not converge with the clocked modulator in the circuit.
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.5
-vcmsource cmsource 0 {vcm}
+vcmsource cmsource 0 pwl(0 0 {ramp} {vcm})
 rcm cmsource vcm 100
 ccm vcm 0 100n
-vrefpsource refpsource 0 {vcm + vref/2}
+vrefpsource refpsource 0 pwl(0 0 {ramp} {vcm + vref/2})
 rrefp refpsource vrefp 20
 crefp vrefp 0 100n
-vrefnsource refnsource 0 {vcm - vref/2}
+vrefnsource refnsource 0 pwl(0 0 {ramp} {vcm - vref/2})
 rrefn refnsource vrefn 20
 crefn vrefn 0 100n
 
@@ -22,13 +26,15 @@ crefn vrefn 0 100n
 vclock clocksource 0 pulse(0 {vdd} 488.28125n 2n 2n 486.28125n 976.5625n)
 rclock clocksource clk 50
 
-* tester pins: recording mode, logic reset for the first 3 us
+* tester pins: recording mode, test logic held in reset
 vtestpin testsource 0 0
 rtest testsource test 1k
-vrstn rstnsource 0 pwl(0 0 3u 0 3.002u {vdd})
+vrstn rstnsource 0 0
 rrstn rstnsource rstn 1k
-vtestp testp 0 {vcm}
-vtestn testn 0 {vcm}
+vtestpsource testpsource 0 pwl(0 0 {ramp} {vcm})
+rtestp testpsource testp 100
+vtestnsource testnsource 0 pwl(0 0 {ramp} {vcm})
+rtestn testnsource testn 100
 
 * electrode model, 1 mV at 2 kHz from t = 0
 * 1 TOhm across each Ce gives the node ahead of Cin a DC path.
@@ -43,37 +49,52 @@ rhold2 e2 ref 1T
 
 xdut elec ref vcm vrefp vrefn clk test testp testn mrst_l bit vdd 0 channel
 
+* preamp start state
+* The inputs charge Cin through the bias chains over tens of milliseconds, so they start at
+* their level in the preamp's tt operating point, and out starts at its own level so that Cf
+* holds the settled charge too. Take both again from a tt .op when the preamp changes.
+.ic v(xdut.xpre.nnon)=0.423 v(xdut.xpre.ninv)=0.423 v(xdut.out)=0.602
+
 .control
-save v(clk) v(bit) i(vsupply) v(vcm) v(xdut.xmod.o1p) v(xdut.xmod.o1n) v(xdut.xmod.o2p) v(xdut.xmod.o2n) v(xdut.out)
-tran 2n 565u
-let cycles = length(time)
-if cycles < 10
-  echo "record: transient stopped early"
+save v(clk) v(bit) i(vsupply) v(vdd) v(vcm) v(xdut.out)
+save v(xdut.xmod.o1p) v(xdut.xmod.o1n) v(xdut.xmod.o2p) v(xdut.xmod.o2n)
+
+* XSPICE would cut trtol to 1 for the whole circuit; the bridges break on their own edges
+set xtrtol=7
+
+* 64 settling clocks and one period of the tone end at 562.0 us
+tran 20n 563u
+let finish = time[length(time) - 1]
+if finish < 562.9u
+  echo "record: transient stopped at $&finish s"
   quit 1
 end
-meas tran current avg i(vsupply) from=20u to=565u
-meas tran supplyv avg v(supply) from=20u to=565u
-let power = -current * supplyv * 1e6
+
+* power from the average supply current at the channel pin
+meas tran current avg i(vsupply) from=20u to=563u
+meas tran voltage avg v(vdd) from=20u to=563u
+let power = -current * voltage * 1e6
 echo "power_uw = $&power"
-let swing1p = v(xdut.xmod.o1p) - v(vcm)
-let swing1n = v(xdut.xmod.o1n) - v(vcm)
-let swing2p = v(xdut.xmod.o2p) - v(vcm)
-let swing2n = v(xdut.xmod.o2n) - v(vcm)
-meas tran s1pmax max swing1p from=20u to=565u
-meas tran s1pmin min swing1p from=20u to=565u
-meas tran s1nmax max swing1n from=20u to=565u
-meas tran s1nmin min swing1n from=20u to=565u
-meas tran s2pmax max swing2p from=20u to=565u
-meas tran s2pmin min swing2p from=20u to=565u
-meas tran s2nmax max swing2n from=20u to=565u
-meas tran s2nmin min swing2n from=20u to=565u
-let int1 = 1000 * max(max(abs(s1pmax), abs(s1pmin)), max(abs(s1nmax), abs(s1nmin)))
-let int2 = 1000 * max(max(abs(s2pmax), abs(s2pmin)), max(abs(s2nmax), abs(s2nmin)))
+
+* integrator peak swings per side
+let swing1p = abs(v(xdut.xmod.o1p) - v(vcm))
+let swing1n = abs(v(xdut.xmod.o1n) - v(vcm))
+let swing2p = abs(v(xdut.xmod.o2p) - v(vcm))
+let swing2n = abs(v(xdut.xmod.o2n) - v(vcm))
+meas tran peak1p max swing1p from=20u to=563u
+meas tran peak1n max swing1n from=20u to=563u
+meas tran peak2p max swing2p from=20u to=563u
+meas tran peak2n max swing2n from=20u to=563u
+let int1 = 1000 * max(peak1p, peak1n)
+let int2 = 1000 * max(peak2p, peak2n)
 echo "int1_swing_mv = $&int1"
 echo "int2_swing_mv = $&int2"
-meas tran outpp pp v(xdut.out) from=60u to=565u
+
+* preamp output amplitude
+meas tran outpp pp v(xdut.out) from=60u to=563u
 let outmv = outpp * 500
 echo "preamp_peak_mv = $&outmv"
+
 wrdata record.txt v(clk) v(bit)
 .endc
 .end

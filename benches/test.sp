@@ -5,16 +5,22 @@
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/prodtest_cosim.inc
 
+.param ramp=1u
+
 * supply and references through their source impedance
-vsupply supply 0 {vdd}
+* Everything ramps up from 0 V, so the operating point is the trivial one at zero supply.
+* At full supply ngspice finds no operating point for the whole channel, even with the
+* preamp nodeset, and its transient fallback stops on the clocked modulator. The reset
+* from the test logic defines the integrators before the count starts.
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.5
-vcmsource cmsource 0 {vcm}
+vcmsource cmsource 0 pwl(0 0 {ramp} {vcm})
 rcm cmsource vcm 100
 ccm vcm 0 100n
-vrefpsource refpsource 0 {vcm + vref/2}
+vrefpsource refpsource 0 pwl(0 0 {ramp} {vcm + vref/2})
 rrefp refpsource vrefp 20
 crefp vrefp 0 100n
-vrefnsource refnsource 0 {vcm - vref/2}
+vrefnsource refnsource 0 pwl(0 0 {ramp} {vcm - vref/2})
 rrefn refnsource vrefn 20
 crefn vrefn 0 100n
 
@@ -22,14 +28,14 @@ crefn vrefn 0 100n
 vclock clocksource 0 pulse(0 {vdd} 488.28125n 2n 2n 486.28125n 976.5625n)
 rclock clocksource clk 50
 
-* tester: logic reset for the first 3 us, test raised at 5 us
-vtestpin testsource 0 pwl(0 0 5u 0 5.002u {vdd})
+* tester: logic reset until 1.5 us, test raised at 2.5 us
+vtestpin testsource 0 pwl(0 0 2.5u 0 2.502u {vdd})
 rtest testsource test 1k
-vrstn rstnsource 0 pwl(0 0 3u 0 3.002u {vdd})
+vrstn rstnsource 0 pwl(0 0 1.5u 0 1.502u {vdd})
 rrstn rstnsource rstn 1k
-vtestpsource testpsource 0 {vcm + vtest/2}
+vtestpsource testpsource 0 pwl(0 0 {ramp} {vcm + vtest/2})
 rtestp testpsource testp 100
-vtestnsource testnsource 0 {vcm - vtest/2}
+vtestnsource testnsource 0 pwl(0 0 {ramp} {vcm - vtest/2})
 rtestn testnsource testn 100
 
 * electrode model, no signal
@@ -46,11 +52,17 @@ rhold2 e2 ref 1T
 xdut elec ref vcm vrefp vrefn clk test testp testn mrst_l bit vdd 0 channel
 
 .control
-save v(clk) v(sdo) v(frame) v(xdut.xmod.o1p) v(xdut.xmod.o1n) v(vcm)
-tran 2n 310u
-let cycles = length(time)
-if cycles < 10
-  echo "test: transient stopped early"
+save v(clk) v(sdo) v(frame)
+
+* XSPICE cuts trtol to 1 for the whole circuit when an A device is present, which
+* slows the run by 40%. The bridges put breakpoints on their own edges, so we keep 7.
+set xtrtol=7
+
+* The frame falls at 287.6 us and is read on the next falling clock edge.
+tran 20n 290u
+let finish = time[length(time) - 1]
+if finish < 289.9u
+  echo "test: transient stopped at $&finish s"
   quit 1
 end
 wrdata test.txt v(clk) v(sdo) v(frame)

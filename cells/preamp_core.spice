@@ -4,9 +4,10 @@
 xbias vdd vss vcm vbin vpr vbp vbn vcasn vcasp ib1 ib2 bias
 xota nnon ninv out vbp vcasn vcasp vdd vss preamp_ota
 
-* input capacitors, 16 x 5 pF a side
-* Cin is four times the usual 20 pF because the gate tunnelling current of the input pair
-* (0.1 nA at tt, 0.25 nA at ff_hot) has full shot noise, and Cin divides it down.
+* input capacitors, 24 x 5 pF a side
+* Cin is six times the usual 20 pF. The gate tunnelling current of the input pair (0.11 nA
+* at tt, 0.3 nA at ff_hot) and the chain that carries it both put white current noise on
+* the input node, and Cin divides it down.
 xcinnon1 nnon inp cap_cmim w=57.74u l=57.74u ; 5 pF unit
 xcinnon2 nnon inp cap_cmim w=57.74u l=57.74u
 xcinnon3 nnon inp cap_cmim w=57.74u l=57.74u
@@ -23,6 +24,14 @@ xcinnon13 nnon inp cap_cmim w=57.74u l=57.74u
 xcinnon14 nnon inp cap_cmim w=57.74u l=57.74u
 xcinnon15 nnon inp cap_cmim w=57.74u l=57.74u
 xcinnon16 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon17 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon18 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon19 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon20 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon21 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon22 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon23 nnon inp cap_cmim w=57.74u l=57.74u
+xcinnon24 nnon inp cap_cmim w=57.74u l=57.74u
 xcininv1 ninv inn cap_cmim w=57.74u l=57.74u ; 5 pF unit
 xcininv2 ninv inn cap_cmim w=57.74u l=57.74u
 xcininv3 ninv inn cap_cmim w=57.74u l=57.74u
@@ -39,16 +48,28 @@ xcininv13 ninv inn cap_cmim w=57.74u l=57.74u
 xcininv14 ninv inn cap_cmim w=57.74u l=57.74u
 xcininv15 ninv inn cap_cmim w=57.74u l=57.74u
 xcininv16 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv17 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv18 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv19 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv20 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv21 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv22 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv23 ninv inn cap_cmim w=57.74u l=57.74u
+xcininv24 ninv inn cap_cmim w=57.74u l=57.74u
 
-* feedback capacitors, 4 x 91 fF a side
+* feedback capacitors, 6 x 91 fF a side
 xcfnon1 vcm nnon cap_cmim w=7.78u l=7.78u
 xcfnon2 vcm nnon cap_cmim w=7.78u l=7.78u
 xcfnon3 vcm nnon cap_cmim w=7.78u l=7.78u
 xcfnon4 vcm nnon cap_cmim w=7.78u l=7.78u
-xcfinv1 fbk ninv cap_cmim w=7.78u l=7.78u ; Cin/Cf 215 less the electrode divider gives 46 dB
+xcfnon5 vcm nnon cap_cmim w=7.78u l=7.78u
+xcfnon6 vcm nnon cap_cmim w=7.78u l=7.78u
+xcfinv1 fbk ninv cap_cmim w=7.78u l=7.78u ; Cin/Cf 220 less the electrode divider gives 45.7 dB
 xcfinv2 fbk ninv cap_cmim w=7.78u l=7.78u
 xcfinv3 fbk ninv cap_cmim w=7.78u l=7.78u
 xcfinv4 fbk ninv cap_cmim w=7.78u l=7.78u
+xcfinv5 fbk ninv cap_cmim w=7.78u l=7.78u
+xcfinv6 fbk ninv cap_cmim w=7.78u l=7.78u
 
 * reservoir on out
 xcres1 out vss cap_cmim w=57.74u l=57.74u ; 5 pF
@@ -58,43 +79,50 @@ xcres2 out vss cap_cmim w=57.74u l=57.74u
 xmls1 vdd fbk ls vss sg13_lv_nmos w=20u l=1u ng=4 ad=3p as=4.5p pd=21.2u ps=31.8u ; same density as the vbin follower
 xmls2 ls vbn vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u ; 2 units, 2 uA
 
-* feedback divider, ls to vbin by 16
-* It multiplies the pseudo-resistor chain by 16 for the high-pass corner, so that the chain
-* can be low enough in value to carry the input gate current with a small drop.
-xrtop1 ls dv1 vss rhigh w=0.5u l=110u b=0 ; 5 x 300k
+* feedback divider, ls to vbin by 22
+* It multiplies the pseudo-resistor chain by 22 for the high-pass corner, so that the chain
+* can be low enough in value to carry the input gate current with a small drop. Any
+* difference between the two chain drops reaches out multiplied by 22 as well.
+xrtop1 ls dv1 vss rhigh w=0.5u l=110u b=0 ; 7 x 300k
 xrtop2 dv1 dv2 vss rhigh w=0.5u l=110u b=0
 xrtop3 dv2 dv3 vss rhigh w=0.5u l=110u b=0
 xrtop4 dv3 dv4 vss rhigh w=0.5u l=110u b=0
-xrtop5 dv4 x vss rhigh w=0.5u l=110u b=0
+xrtop5 dv4 dv5 vss rhigh w=0.5u l=110u b=0
+xrtop6 dv5 dv6 vss rhigh w=0.5u l=110u b=0
+xrtop7 dv6 x vss rhigh w=0.5u l=110u b=0
 xrbot x vbin vss rhigh w=0.5u l=36.8u b=0 ; 100k
 
 * pseudo-resistor chains, inverting input to x and non-inverting input to vbin
-* Each element is a PMOS with its gate on vpr, so it conducts about 1 nA at every corner
-* and carries the input gate current. Twenty-four in series keep their shot noise low.
-xmpinv1 invc1 vpr ninv vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; one twenty-fifth of the vpr replica
-xmpinv2 invc2 vpr invc1 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv3 invc3 vpr invc2 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv4 invc4 vpr invc3 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv5 invc5 vpr invc4 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv6 invc6 vpr invc5 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv7 invc7 vpr invc6 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv8 invc8 vpr invc7 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv9 invc9 vpr invc8 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv10 invc10 vpr invc9 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv11 invc11 vpr invc10 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv12 invc12 vpr invc11 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv13 invc13 vpr invc12 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv14 invc14 vpr invc13 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv15 invc15 vpr invc14 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv16 invc16 vpr invc15 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv17 invc17 vpr invc16 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv18 invc18 vpr invc17 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv19 invc19 vpr invc18 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv20 invc20 vpr invc19 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv21 invc21 vpr invc20 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv22 invc22 vpr invc21 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv23 invc23 vpr invc22 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv24 x vpr invc23 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* Each element is a PMOS with its gate on vpr. Its saturation current is one twenty-fifth
+* of the replica current (0.54 nA at tt, 0.13 nA at ss_cold, 0.78 nA at ff_hot), at least
+* 2.6 times the input gate current that it carries. Twenty-four in series keep their
+* shot noise low.
+* The inverting chain sits in its own n-well on x. With the well on vbin its elements ran
+* 3 mV further into body bias than the other chain at ff_hot, which moved out by 50 mV.
+xmpinv1 invc1 vpr ninv x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; one twenty-fifth of the vpr replica
+xmpinv2 invc2 vpr invc1 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv3 invc3 vpr invc2 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv4 invc4 vpr invc3 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv5 invc5 vpr invc4 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv6 invc6 vpr invc5 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv7 invc7 vpr invc6 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv8 invc8 vpr invc7 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv9 invc9 vpr invc8 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv10 invc10 vpr invc9 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv11 invc11 vpr invc10 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv12 invc12 vpr invc11 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv13 invc13 vpr invc12 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv14 invc14 vpr invc13 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv15 invc15 vpr invc14 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv16 invc16 vpr invc15 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv17 invc17 vpr invc16 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv18 invc18 vpr invc17 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv19 invc19 vpr invc18 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv20 invc20 vpr invc19 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv21 invc21 vpr invc20 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv22 invc22 vpr invc21 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv23 invc23 vpr invc22 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv24 x vpr invc23 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmpnon1 nonc1 vpr nnon vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; one twenty-fifth of the vpr replica
 xmpnon2 nonc2 vpr nonc1 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmpnon3 nonc3 vpr nonc2 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 array set option [measure::options $argv {
-    tone 2000 clock 1.024e6 settle 64 periods 1 sinc 16 preamp_deg 0 file 0
+    tone 2000 clock 1.024e6 settle 64 periods 1 sinc 16 preamp_deg 0
 }]
 
 set path [measure::run_file record.txt]
