@@ -58,7 +58,8 @@ rsumn sumsource sumn 100
 
 * Every clock edge costs about 60 time points, and at gear and reltol 1e-4 the run would
 * take over two hours. Trapezoidal steps at reltol 1e-3 and trtol 14 cut the points by 8
-* and move the sampled output by under 0.04 mV against gear at 1e-4.
+* and move the sampled output by under 0.04 mV against gear at 1e-4. Without csupply the
+* trapezoidal steps stalled on vdd at 1.29 ms.
 .option method=trap reltol=1e-3 trtol=14
 
 .control

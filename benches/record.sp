@@ -5,20 +5,16 @@
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/prodtest_cosim.inc
 
-.param ramp=1u
-
 * supply and references through their source impedance
-* As in the test bench, everything ramps up from 0 V because the operating point at full
-* supply does not converge with the clocked modulator in the circuit.
-vsupply supply 0 pwl(0 0 {ramp} {vdd})
+vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
-vcmsource cmsource 0 pwl(0 0 {ramp} {vcm})
+vcmsource cmsource 0 {vcm}
 rcm cmsource vcm 100
 ccm vcm 0 100n
-vrefpsource refpsource 0 pwl(0 0 {ramp} {vcm + vref/2})
+vrefpsource refpsource 0 {vcm + vref/2}
 rrefp refpsource vrefp 20
 crefp vrefp 0 100n
-vrefnsource refnsource 0 pwl(0 0 {ramp} {vcm - vref/2})
+vrefnsource refnsource 0 {vcm - vref/2}
 rrefn refnsource vrefn 20
 crefn vrefn 0 100n
 
@@ -31,9 +27,9 @@ vtestpin testsource 0 0
 rtest testsource test 1k
 vrstn rstnsource 0 0
 rrstn rstnsource rstn 1k
-vtestpsource testpsource 0 pwl(0 0 {ramp} {vcm})
+vtestpsource testpsource 0 {vcm}
 rtestp testpsource testp 100
-vtestnsource testnsource 0 pwl(0 0 {ramp} {vcm})
+vtestnsource testnsource 0 {vcm}
 rtestn testnsource testn 100
 
 * electrode model, 1 mV at 2 kHz from t = 0
@@ -49,11 +45,16 @@ rhold2 e2 ref 1T
 
 xdut elec ref vcm vrefp vrefn clk test testp testn mrst_l bit vdd 0 channel
 
-* preamp start state
-* The inputs charge Cin through the bias chains over tens of milliseconds, so they start at
-* their level in the preamp's tt operating point, and out starts at its own level so that Cf
-* holds the settled charge too. Take both again from a tt .op when the preamp changes.
-.ic v(xdut.xpre.nnon)=0.423 v(xdut.xpre.ninv)=0.423 v(xdut.out)=0.602
+* start state
+* The run starts from the settled state at full supply. The preamp inputs settle through
+* the bias chains over tens of milliseconds, so every preamp node starts at its level in
+* the tt operating point (channel_ic.inc, from scripts/nodeset.tcl). The summing and
+* common-mode feedback nodes of both integrators touch only capacitors and gates in the
+* sampling phase, so they start at their settled levels as well.
+.include $ROOT/benches/channel_ic.inc
+.ic v(xdut.xmod.xint1.sump)=0.6 v(xdut.xmod.xint1.sumn)=0.6
++ v(xdut.xmod.xint2.sump)=0.6 v(xdut.xmod.xint2.sumn)=0.6
++ v(xdut.xmod.xint1.xamp.cmfb)=0.27 v(xdut.xmod.xint2.xamp.cmfb)=0.25
 
 .control
 save v(clk) v(bit) i(vsupply) v(vdd) v(vcm) v(xdut.out)

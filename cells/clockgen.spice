@@ -14,16 +14,23 @@ xap1 an ck vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; s
 xap2 a1 p2 an vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; series pair, 3x the NMOS
 
 * p1 delay to p1e
-xd1n d1 a1 vss vss sg13_lv_nmos w=0.3u l=4u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; long L sets the non-overlap with little current
-xd1p d1 a1 vdd vdd sg13_lv_pmos w=0.6u l=4u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
-xd2n e1 d1 vss vss sg13_lv_nmos w=0.3u l=4u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; second half of the non-overlap delay
-xd2p e1 d1 vdd vdd sg13_lv_pmos w=0.6u l=4u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
+* Keep a MIM load on every delay node. With gate loads alone, the next stage's gate-drain
+* coupling kicks the node about 0.4 V past the rails at ss_cold and the transient stops
+* with "timestep too small".
+xd1n d1 a1 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; weak enough that 250 fF gives about 3.5 ns at ff_hot
+xd1p d1 a1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
+xd1c d1 vss cap_cmim w=13u l=13u ; 250 fF, far above the next gate
+xd2n e1 d1 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; second half of the p2-to-p1 gap
+xd2p e1 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
+xd2c e1 vss cap_cmim w=13u l=13u ; 250 fF, same as d1
 
 * p1e delay to p1
-xd3n d3 e1 vss vss sg13_lv_nmos w=0.3u l=2u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; shorter L, p1 trails p1e by about 4 ns
-xd3p d3 e1 vdd vdd sg13_lv_pmos w=0.6u l=2u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
-xd4n e2 d3 vss vss sg13_lv_nmos w=0.3u l=2u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; second half of the p1e lead
-xd4p e2 d3 vdd vdd sg13_lv_pmos w=0.6u l=2u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
+xd3n d3 e1 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; same stage as the gap, on a smaller load
+xd3p d3 e1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
+xd3c d3 vss cap_cmim w=7u l=7u ; 75 fF, p1 trails p1e by about 4 ns at ff_hot
+xd4n e2 d3 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; second half of the p1e lead
+xd4p e2 d3 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
+xd4c e2 vss cap_cmim w=7u l=7u ; 75 fF, same as d3
 
 * p2 side: nor(ckb, p1)
 xbn1 b1 ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; light load, the delay line's gate
@@ -32,10 +39,12 @@ xbp1 bn ckb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 
 xbp2 b1 p1 bn vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; series pair, 3x the NMOS
 
 * p2 delay
-xd5n d5 b1 vss vss sg13_lv_nmos w=0.3u l=5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; longer than the p1e side, p2 rises last
-xd5p d5 b1 vdd vdd sg13_lv_pmos w=0.6u l=5u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
-xd6n e3 d5 vss vss sg13_lv_nmos w=0.3u l=5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; second half of the p2 delay
-xd6p e3 d5 vdd vdd sg13_lv_pmos w=0.6u l=5u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
+xd5n d5 b1 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; same stage as the p1 side, so both gaps match
+xd5p d5 b1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
+xd5c d5 vss cap_cmim w=13u l=13u ; 250 fF, as on d1
+xd6n e3 d5 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; second half of the p1-to-p2 gap
+xd6p e3 d5 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
+xd6c e3 vss cap_cmim w=13u l=13u ; 250 fF, as on d1
 
 * p1e drivers
 xe1n g1 e1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; squares the slow delay-line edge

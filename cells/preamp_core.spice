@@ -57,19 +57,19 @@ xcininv22 ninv inn cap_cmim w=57.74u l=57.74u
 xcininv23 ninv inn cap_cmim w=57.74u l=57.74u
 xcininv24 ninv inn cap_cmim w=57.74u l=57.74u
 
-* feedback capacitors, 6 x 91 fF a side
-xcfnon1 vcm nnon cap_cmim w=7.78u l=7.78u
-xcfnon2 vcm nnon cap_cmim w=7.78u l=7.78u
-xcfnon3 vcm nnon cap_cmim w=7.78u l=7.78u
-xcfnon4 vcm nnon cap_cmim w=7.78u l=7.78u
-xcfnon5 vcm nnon cap_cmim w=7.78u l=7.78u
-xcfnon6 vcm nnon cap_cmim w=7.78u l=7.78u
-xcfinv1 fbk ninv cap_cmim w=7.78u l=7.78u ; Cin/Cf 220 less the electrode divider gives 45.7 dB
-xcfinv2 fbk ninv cap_cmim w=7.78u l=7.78u
-xcfinv3 fbk ninv cap_cmim w=7.78u l=7.78u
-xcfinv4 fbk ninv cap_cmim w=7.78u l=7.78u
-xcfinv5 fbk ninv cap_cmim w=7.78u l=7.78u
-xcfinv6 fbk ninv cap_cmim w=7.78u l=7.78u
+* feedback capacitors, 6 x 87 fF a side
+xcfnon1 vcm nnon cap_cmim w=7.63u l=7.63u
+xcfnon2 vcm nnon cap_cmim w=7.63u l=7.63u
+xcfnon3 vcm nnon cap_cmim w=7.63u l=7.63u
+xcfnon4 vcm nnon cap_cmim w=7.63u l=7.63u
+xcfnon5 vcm nnon cap_cmim w=7.63u l=7.63u
+xcfnon6 vcm nnon cap_cmim w=7.63u l=7.63u
+xcfinv1 fbk ninv cap_cmim w=7.63u l=7.63u ; Cin/Cf 229 less the electrode divider gives 46 dB
+xcfinv2 fbk ninv cap_cmim w=7.63u l=7.63u
+xcfinv3 fbk ninv cap_cmim w=7.63u l=7.63u
+xcfinv4 fbk ninv cap_cmim w=7.63u l=7.63u
+xcfinv5 fbk ninv cap_cmim w=7.63u l=7.63u
+xcfinv6 fbk ninv cap_cmim w=7.63u l=7.63u
 
 * reservoir on out
 xcres1 out vss cap_cmim w=57.74u l=57.74u ; 5 pF

@@ -4,7 +4,8 @@ Design review
 The channel plan was reviewed before any circuit was drawn, by readers who had
 only the requirements and the plan and who worked concrete cases by hand and
 with difference-equation models of the loop. A second reading of the plan
-added case S1. The table keeps every finding with the run that now covers it.
+added case S1, and case D1 was found in simulation while the preamp was
+built. The table keeps every finding with the run that now covers it.
 "Pending" means the part that covers the finding is not built yet, and the
 finding stands on ``signoff/pending``.
 
@@ -29,7 +30,10 @@ finding stands on ``signoff/pending``.
      - The pseudo-resistors' third harmonic through Cf gives HD3 of -51 dB at
        f_low = 100 Hz.
      - high
-     - f_low at or under 20 Hz at ff_hot, where it is highest.
+     - f_low at or under about 35 Hz at ff_hot, where it is highest. The
+       preamp now biases its inputs through bias-tracked PMOS chains (see
+       ``doc/failures/preamp_gate_current.rst``), and f_low is 32 Hz at
+       ff_hot.
      - ``preamp_thd`` and ``preamp_ac`` (f_low_hz) at ff_hot.
    * - R3
      - The SC common-mode feedback node and the summing nodes have no DC path,
@@ -60,8 +64,10 @@ finding stands on ``signoff/pending``.
      - The pseudo-resistor corner moves by about 1.4e4 from ss_cold to
        ff_hot, so no 1 to 100 Hz window holds.
      - high
-     - f_low at or under 20 Hz at ff_hot, millihertz accepted at ss_cold,
-       preamp_ac swept from 1 uHz, one period dropped before the THD FFT.
+     - The chain elements conduct a current set by a replica in the bias
+       cell rather than their own leakage, so f_low spans 4.7 Hz (ss_cold) to
+       32 Hz (ff_hot). preamp_ac still sweeps from 1 uHz, and one period is
+       dropped before the THD FFT.
      - ``preamp_ac`` (f_low_hz, gain_db) at every corner, ``preamp_thd``.
    * - R7
      - A start-up figure taken from the ramp's start or end could not pass,
@@ -87,8 +93,10 @@ finding stands on ``signoff/pending``.
    * - R10
      - At f_low = 100 Hz the pseudo-resistor noise is 1.26 uV, not 0.5 uV.
      - low
-     - The 20 Hz bound of R6 brings it near 0.6 uV.
-     - ``preamp_noise`` at ff_hot.
+     - The chains carry the input gate current, and their noise is about
+       3.8 uV2 a side at tt with Cin at 80 pF. Cin is now 120 pF a side (see
+       ``doc/failures/preamp_noise.rst``).
+     - ``preamp_noise`` at every corner. It is missed at ff_hot and listed.
    * - R11
      - Arithmetic slips in the power table, the gain budget and the area.
      - low
@@ -100,5 +108,19 @@ finding stands on ``signoff/pending``.
        Cin + Cf + Cp = 23 pF, a time constant of hours, and every preamp bench
        starts from a settled operating point.
      - high
-     - See the power-up note below.
-     - See below.
+     - The inputs now settle through chains that conduct about 0.1 nA at
+       ss_cold and more at the other corners, so no precharge switch is
+       needed. A power-up transient from zero supply gives the time until out
+       is within 10 mV and both inputs within 5 mV of their final levels.
+     - ``preamp_powerup`` (start_ms, at most 1000 ms) at every corner.
+   * - D1
+     - Found while building the preamp: the thin-oxide input pair sources
+       0.1 nA (tt) to 0.3 nA (ff_hot) of gate tunnelling current, about a
+       thousand times what the planned stacks carry, so the inputs had no
+       operating point, and its shot noise through 20 pF of Cin alone came to
+       about 4 uVrms.
+     - high
+     - Bias-tracked PMOS chains, a divider that multiplies the inverting
+       chain for the high-pass corner, and Cin of 120 pF.
+     - ``preamp_ac``, ``preamp_noise`` and ``preamp_powerup`` at every
+       corner.

@@ -13,8 +13,8 @@ set half [expr {[measure::env_number SIGNOFF_VDD] / 2.0}]
 # integ1 opens its sampling switch at the rising clock edge, so the output
 # is read a few ns before each rising edge.
 set edges [measure::crossings $time $clk $half rise]
-set start [expr {$option(drop) / $option(tone)}]
-set count [expr {int(round($option(clock) * $option(periods) / $option(tone)))}]
+set start [expr {double($option(drop)) / $option(tone)}]
+set count [expr {int(round(double($option(clock)) * $option(periods) / $option(tone)))}]
 set instants {}
 foreach t $edges {
     if {$t - $option(lead) >= $start} {

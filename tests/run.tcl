@@ -167,15 +167,22 @@ shifted_case
 # Distortion records
 set harmonic2 0.0
 set harmonic3 0.0
+set settling 0.0
+# The settling term is a ramp that ends exactly at 1 ms, inside the dropped period.
 proc preamp_out {t} {
-    global pi harmonic2 harmonic3
+    global pi harmonic2 harmonic3 settling
     set w [expr {2.0 * $pi * 1000.0 * $t}]
-    return [expr {0.6 + 0.2 * sin($w) + 0.2 * $harmonic2 * sin(2.0 * $w) + 0.2 * $harmonic3 * sin(3.0 * $w + 0.3)}]
+    set start [expr {$t < 1e-3 ? $settling * (1.0 - $t / 1e-3) : 0.0}]
+    return [expr {0.6 + $start + 0.2 * sin($w) + 0.2 * $harmonic2 * sin(2.0 * $w) + 0.2 * $harmonic3 * sin(3.0 * $w + 0.3)}]
 }
 proc thd_record {h2 h3 clocks folder} {
-    global harmonic2 harmonic3 vdd period
+    thd_settling_record 0.0 $h2 $h3 $clocks $folder
+}
+proc thd_settling_record {start h2 h3 clocks folder} {
+    global harmonic2 harmonic3 settling vdd period
     set harmonic2 $h2
     set harmonic3 $h3
+    set settling $start
     generate::analog [file join $folder thd.txt] $vdd $period $clocks preamp_out
 }
 set thd_env [list SIGNOFF_VDD $vdd]
@@ -184,6 +191,7 @@ expect_figure thd_second thd.tcl {thd_record 0.01 0.0 5200} {} $thd_env thd_db -
 expect_figure thd_third thd.tcl {thd_record 0.0 0.001 5200} {} $thd_env thd_db -60.1 -59.9
 expect_figure thd_double thd.tcl {thd_record 0.002 0.0 5200} {} $thd_env thd_db -54.1 -53.9
 expect_figure thd_both thd.tcl {thd_record 0.001 0.001 5200} {} $thd_env thd_db -57.1 -56.9
+expect_figure thd_settling_dropped thd.tcl {thd_settling_record 0.05 0.0 0.0 5200} {} $thd_env thd_db -400 -100
 expect_failure thd_short_record thd.tcl {thd_record 0.0 0.0 4000} {} $thd_env thd_db
 expect_failure thd_missing_file thd.tcl {list} {} $thd_env thd_db
 expect_failure thd_garbled thd.tcl {garble thd.txt "2.0e-9 0.0 2.0e-9 --"} {} $thd_env thd_db
