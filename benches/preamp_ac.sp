@@ -62,5 +62,13 @@ end
 if f_low < 1e98
   echo "f_low_hz = $&f_low"
 end
+
+* phase at the recording tone, for the record bench's expected delay
+let phase_deg = 180/pi*cph(v(out))
+let phase_2k = 1e99
+meas ac phase_2k find phase_deg at=2k
+if phase_2k < 1e98
+  echo "phase_2k_deg = $&phase_2k"
+end
 .endc
 .end
