@@ -120,6 +120,9 @@ meas tran hc050 find v(x050.xamp.cmfb) at=1.072819e-05
 meas tran hp050 find v(x050.sump) at=1.072819e-05
 meas tran hn050 find v(x050.sumn) at=1.072819e-05
 meas tran oc050 find v(outp050) at=1.072819e-05
+let ocm050 = (v(outp050) + v(outn050))/2
+meas tran tcm050 find ocm050 at=1.072819e-05
+set tcm050 = $&tcm050
 set hc050 = $&hc050
 set hp050 = $&hp050
 set hn050 = $&hn050
@@ -130,6 +133,9 @@ meas tran hc060 find v(x060.xamp.cmfb) at=1.072819e-05
 meas tran hp060 find v(x060.sump) at=1.072819e-05
 meas tran hn060 find v(x060.sumn) at=1.072819e-05
 meas tran oc060 find v(outp060) at=1.072819e-05
+let ocm060 = (v(outp060) + v(outn060))/2
+meas tran tcm060 find ocm060 at=1.072819e-05
+set tcm060 = $&tcm060
 set hc060 = $&hc060
 set hp060 = $&hp060
 set hn060 = $&hn060
@@ -140,6 +146,9 @@ meas tran hc070 find v(x070.xamp.cmfb) at=1.072819e-05
 meas tran hp070 find v(x070.sump) at=1.072819e-05
 meas tran hn070 find v(x070.sumn) at=1.072819e-05
 meas tran oc070 find v(outp070) at=1.072819e-05
+let ocm070 = (v(outp070) + v(outn070))/2
+meas tran tcm070 find ocm070 at=1.072819e-05
+set tcm070 = $&tcm070
 set hc070 = $&hc070
 set hp070 = $&hp070
 set hn070 = $&hn070
@@ -180,6 +189,63 @@ repeat 5
   let next = $sn070 + $hn070 - v(x070.sumn)
   set sn070 = $&next
 end
+
+* Trim the common-mode holders by bisection until the held output common mode equals
+* the transient's at the end of p2. The output common mode moves by hundreds of mV for
+* 10 mV at cmfb, so holding cmfb at its sampled level alone can leave it far off.
+* Vectors live in one plot and each op starts another, so the bounds are strings.
+let bound = $sc050 - 0.05
+set low050 = $&bound
+let bound = $sc050 + 0.05
+set high050 = $&bound
+let bound = $sc060 - 0.05
+set low060 = $&bound
+let bound = $sc060 + 0.05
+set high060 = $&bound
+let bound = $sc070 - 0.05
+set low070 = $&bound
+let bound = $sc070 + 0.05
+set high070 = $&bound
+repeat 24
+  let middle = ($low050 + $high050)/2
+  set middle050 = $&middle
+  alter vhc050 dc = $middle050
+  let middle = ($low060 + $high060)/2
+  set middle060 = $&middle
+  alter vhc060 dc = $middle060
+  let middle = ($low070 + $high070)/2
+  set middle070 = $&middle
+  alter vhc070 dc = $middle070
+  op
+  let error = (v(outp050) + v(outn050))/2 - $tcm050
+  if error > 0
+    set low050 = $middle050
+  else
+    set high050 = $middle050
+  end
+  let error = (v(outp060) + v(outn060))/2 - $tcm060
+  if error > 0
+    set low060 = $middle060
+  else
+    set high060 = $middle060
+  end
+  let error = (v(outp070) + v(outn070))/2 - $tcm070
+  if error > 0
+    set low070 = $middle070
+  else
+    set high070 = $middle070
+  end
+end
+let middle = ($low050 + $high050)/2
+set middle050 = $&middle
+alter vhc050 dc = $middle050
+let middle = ($low060 + $high060)/2
+set middle060 = $&middle
+alter vhc060 dc = $middle060
+let middle = ($low070 + $high070)/2
+set middle070 = $&middle
+alter vhc070 dc = $middle070
+op
 
 * output common mode of the held state
 let cmworst = 0

@@ -66,6 +66,9 @@ meas tran hc060 find v(x060.xamp.cmfb) at=1.072819e-05
 meas tran hp060 find v(x060.sump) at=1.072819e-05
 meas tran hn060 find v(x060.sumn) at=1.072819e-05
 meas tran oc060 find v(outp060) at=1.072819e-05
+let ocm060 = (v(outp060) + v(outn060))/2
+meas tran tcm060 find ocm060 at=1.072819e-05
+set tcm060 = $&tcm060
 set hc060 = $&hc060
 set hp060 = $&hp060
 set hn060 = $&hn060
@@ -88,6 +91,31 @@ repeat 5
   let next = $sn060 + $hn060 - v(x060.sumn)
   set sn060 = $&next
 end
+
+* Trim the common-mode holders by bisection until the held output common mode equals
+* the transient's at the end of p2. The output common mode moves by hundreds of mV for
+* 10 mV at cmfb, so holding cmfb at its sampled level alone can leave it far off.
+* Vectors live in one plot and each op starts another, so the bounds are strings.
+let bound = $sc060 - 0.05
+set low060 = $&bound
+let bound = $sc060 + 0.05
+set high060 = $&bound
+repeat 24
+  let middle = ($low060 + $high060)/2
+  set middle060 = $&middle
+  alter vhc060 dc = $middle060
+  op
+  let error = (v(outp060) + v(outn060))/2 - $tcm060
+  if error > 0
+    set low060 = $middle060
+  else
+    set high060 = $middle060
+  end
+end
+let middle = ($low060 + $high060)/2
+set middle060 = $&middle
+alter vhc060 dc = $middle060
+op
 
 * output common mode of the held state
 let cmworst = 0
