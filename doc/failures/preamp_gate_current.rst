@@ -25,22 +25,25 @@ cannot give f_low under 100 Hz with Cf = 100 fF, I = 0.1 nA and D = 0.1 V.
 Fix
 ---
 - Each input is biased through a chain of 24 PMOS elements whose gates sit on
-  ``vpr``. The bias cell makes ``vpr`` with a 25-element replica fed by about
-  15 nA, so every element conducts about 1 nA at each corner, well above the
-  gate current, and the chain drops about 35 to 70 mV.
+  ``vpr``. The bias cell makes ``vpr`` with a 25-element replica fed from the
+  beta multiplier, so every element conducts a current set by the bias
+  rather than by its own leakage: 0.54 nA at tt, 0.13 nA at ss_cold and
+  0.78 nA at ff_hot, 4.8, 4.0 and 2.6 times the gate current. The chains
+  drop 48, 42 and 72 mV.
 - The inverting chain returns to the tap ``x`` of a rhigh divider from ``ls``
-  to ``vbin`` (about 16 to 1). The divider multiplies the chain's resistance
-  for the high-pass corner while the chain still carries the gate current.
-  Matched chains on the two inputs keep out at vcm.
-- Cin grew to 16 x 5 pF a side and Cf to 4 x 91 fF, which divides the gate
-  shot noise by four.
+  to ``vbin`` (7 x 300k over 100k, about 22 to 1). The divider multiplies the
+  chain's resistance for the high-pass corner while the chain still carries
+  the gate current. Matched chains on the two inputs keep out at vcm.
+- Cin grew to 24 x 5 pF a side and Cf to 6 x 87 fF, which divides the gate
+  shot noise and the chain noise on the input node.
 
-Result (``signoff sim signoff/channel.toml preamp_ac --corner tt``): gain
-46.02 dB, f_high 14.2 kHz, f_low 19.5 Hz. The noise row is still missed, see
-``preamp_noise.rst``.
+Result (``signoff sim signoff/channel.toml preamp_ac --corner C``): gain
+45.99, 45.87 and 45.84 dB, f_high 14.0, 11.0 and 18.1 kHz, f_low 16.7, 4.9
+and 33.6 Hz at tt, ss_cold and ff_hot. The noise row is still missed at
+ff_hot, see ``preamp_noise.rst``.
 
 Costs
 -----
 The output offset is the divider ratio times the mismatch of the two chain
-drops and gate currents, so it must be checked with mismatch samples. Cin now
-takes about 0.11 mm2 of MIM.
+drops and gate currents, so it must be checked with mismatch samples. Cin
+takes about 0.16 mm2 of MIM.
