@@ -4,7 +4,7 @@
 * supplies and references through their source impedance
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
-csupply vdd 0 100n
+csupply vdd 0 1u
 vcmsource cmsource 0 {vcm}
 rcm cmsource vcm 100
 ccm vcm 0 100n
@@ -58,8 +58,9 @@ rsumn sumsource sumn 100
 
 * Every clock edge costs about 60 time points, and at gear and reltol 1e-4 the run would
 * take over two hours. Trapezoidal steps at reltol 1e-3 and trtol 14 cut the points by 8
-* and move the sampled output by under 0.04 mV against gear at 1e-4. Without csupply the
-* trapezoidal steps stalled on vdd at 1.29 ms.
+* and move the sampled output by under 0.04 mV against gear at 1e-4. The supply needs
+* 1 uF, so that its 0.5 ohm time constant stays far above the 50 ns step: with 100 nF the
+* trapezoidal steps rang on vdd and stalled at 2.43 ms.
 .option method=trap reltol=1e-3 trtol=14
 
 .control

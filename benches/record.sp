@@ -60,9 +60,6 @@ xdut elec ref vcm vrefp vrefn clk test testp testn mrst_l bit vdd 0 channel
 save v(clk) v(bit) i(vsupply) v(vdd) v(vcm) v(xdut.out)
 save v(xdut.xmod.o1p) v(xdut.xmod.o1n) v(xdut.xmod.o2p) v(xdut.xmod.o2n)
 
-* XSPICE would cut trtol to 1 for the whole circuit; the bridges break on their own edges
-set xtrtol=7
-
 * 64 settling clocks and one period of the tone end at 562.0 us
 tran 20n 563u
 let finish = time[length(time) - 1]

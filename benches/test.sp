@@ -54,10 +54,6 @@ xdut elec ref vcm vrefp vrefn clk test testp testn mrst_l bit vdd 0 channel
 .control
 save v(clk) v(sdo) v(frame)
 
-* XSPICE cuts trtol to 1 for the whole circuit when an A device is present, which
-* slows the run by 40%. The bridges put breakpoints on their own edges, so we keep 7.
-set xtrtol=7
-
 * The frame falls at 287.6 us and is read on the next falling clock edge.
 tran 20n 290u
 let finish = time[length(time) - 1]

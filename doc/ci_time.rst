@@ -31,4 +31,11 @@ which is why the bench needs about four times the plan's estimate.
      - 3, 3 and 9
      - about 1 min
 
-CI_WALL_TIME
+The whole CI run of commit cc8e9d8 (``.ci/run`` on a clean clone, 8 cores)
+took 71 min 14 s of wall clock, of which ``signoff run`` took 4271 s and
+445 CPU minutes, against the 30 minutes that CI aims at. The test rows alone
+need 19 runs. Since then the channel decks no longer set ``xtrtol``
+(``doc/failures/xspice_trtol.rst``), which makes a test run about 24 minutes,
+so the next whole run is expected to take about 100 minutes. The faults
+check (one planted fault on ``preamp_ac``) took 1 s of its own because it
+reuses the clean results of the same run.

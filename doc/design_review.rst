@@ -82,7 +82,9 @@ finding stands on ``signoff/pending``.
      - medium
      - Faults aim at short rows; one test run is timed at ss_cold before the
        other benches.
-     - CI's recorded wall time in ``doc/ci_time.rst``.
+     - CI's recorded wall time in ``doc/ci_time.rst``: one test run took
+       14 min 55 s at ss_cold, and the whole run 71 minutes, over the
+       30-minute aim.
    * - R9
      - OTA1's flicker noise enters unshaped; with 1 um2 input devices SNDR at
        ff_hot is 67.9 dB.

@@ -14,10 +14,10 @@ between clock edges.
 
 Fix
 ---
-``set xtrtol=7`` (the bridges place breakpoints on their own edges), tstep
-20 ns, and the tester sequence moved 2.5 us earlier with tstop at 290 us. A
-40 us comparison against the old settings agreed within 0.6 mV at every
-sampling instant. A run now takes about 15.5 minutes at tt, 88% of it in
-device evaluation (261 PSP transistors, about 500 time points a clock). With
-reltol at 1e-3 the run stopped at 2 us with "timestep too small", so the
-configured 1e-4 stays.
+tstep 20 ns, and the tester sequence moved 2.5 us earlier with tstop at
+290 us. ``set xtrtol=7`` (the bridges place breakpoints on their own edges)
+brought a run to about 15.5 minutes at tt, 88% of it in device evaluation
+(261 PSP transistors, about 500 time points a clock), but it made the step
+control fragile and was taken out again (see ``xspice_trtol.rst``), so a run
+takes about 24 minutes. With reltol at 1e-3 the run stopped at 2 us with
+"timestep too small", so the configured 1e-4 stays.

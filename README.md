@@ -24,7 +24,40 @@ hand-written SPICE subcircuit on the kit's devices.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one whole CI run (`.ci/run` on a clean clone of
+commit cc8e9d8, 71 minutes), on the schematic with junction areas and
+estimated wire loads; nothing is drawn or extracted yet. The channel is not
+signed off: that run ended `SIGNOFF FAIL`, because four runs stopped with
+"timestep too small" (see below), and `signoff/pending` lists every row that
+is not met. preamp_settling is a row of the project's own.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| preamp_gain (dB) | 45 to 47 | 45.99 | 45.87 | 45.84 | met |
+| preamp_bandwidth (kHz) | at least 8 | 14.0 | 11.0 | 18.1 | met |
+| preamp_highpass (Hz) | at most 100 | 16.7 | 4.9 | 33.6 | met |
+| preamp_noise (uVrms) | at most 4 | 3.80 | 3.12 | 4.97 | missed at ff_hot |
+| preamp_thd (dB) | at most -60 | no figure | -70.2 | -61.7 | run stopped at tt |
+| preamp_phase_margin (deg) | at least 55 | 95.5 | 94.9 | 97.8 | met |
+| channel_power (uW) | at most 220, tt | 157.4 | | | met |
+| record_typical (tone_corr) | at least 0.9, tt | 0.9998 | | | met |
+| record_corners (tone_corr) | at least 0.9 | 0.9998 | no figure | 0.9994 | run stopped at ss_cold |
+| int1_loop_margin (deg) | at least 60 | 85.0 | 87.7 | 82.9 | met |
+| int1_cm_loop_margin (deg) | at least 45 | 112.7 | 99.2 | 112.4 | met |
+| int2_loop_margin (deg) | at least 60 | 83.8 | 86.7 | 82.1 | met |
+| int2_cm_loop_margin (deg) | at least 45 | 112.6 | 100.3 | 112.5 | met |
+| bias_startup (us, worst of ramp_us 0, 1, 1000) | at most 20 | 0.83 | 0.97 | 0.60 | met |
+| test_density (density_err, vtest -0.2, 0, 0.2) | at most 0.02 | 0 | 0, 0, no figure | 0 | run stopped at ss_cold, 0.2 V |
+| test_density_mismatch (5 samples, vtest -0.2, 0.2) | at most 0.02 | at most 0.0039 in 9 samples | | | one sample stopped |
+| preamp_settling (ms, own row) | at most 1000 | 196 | 574 | 82 | met |
+| model_sndr, model_counts, logic and flow rows | | | | | not built yet |
+
+The four runs without a figure stopped with "timestep too small". Three of
+them came from a loosened XSPICE step control (`xtrtol`), which has since
+been taken out of the channel decks, and the THD run rang on its supply,
+which now has a larger decoupling capacitor. Neither change has been through
+a whole CI run yet. The planted fault (three of the six feedback capacitor
+units left out) was caught by preamp_gain.
 
 ## Design notes
 
