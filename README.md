@@ -12,8 +12,8 @@ hand-written SPICE subcircuit on the kit's devices.
 ```
  electrode model         preamp_core                               modulator
  Re 10k, Ce 1n  +--------------------------------+   +------------------------------------------+
- elec --------->| Cin 80p  preamp_ota (2-stage)  |   | testmux    integ1      integ2   comparator |
- ref  --------->| Cin 80p  PMOS telescopic + CS  |out| TG select  Cs1/Ci1 --> Cs2/Ci2 -> StrongARM |--> bit
+ elec --------->| Cin 120p preamp_ota (2-stage)  |   | testmux    integ1      integ2   comparator |
+ ref  --------->| Cin 120p PMOS telescopic + CS  |out| TG select  Cs1/Ci1 --> Cs2/Ci2 -> StrongARM |--> bit
                 | Cf, PMOS bias chains, divider  |-->| (test=0: out/vcm)  ota      ota  + SR latch |
                 | Cres, Cc, level shift          |   | (test=1: testp/testn) DAC on Cs1 and Cs2   |
                 | bias: beta multiplier, vpr     |ib | clockgen: p1/p2 non-overlap, early phases  |
@@ -55,8 +55,9 @@ is not met. preamp_settling is a row of the project's own.
 The four runs without a figure stopped with "timestep too small". Three of
 them came from a loosened XSPICE step control (`xtrtol`), which has since
 been taken out of the channel decks, and the THD run rang on its supply,
-which now has a larger decoupling capacitor. Neither change has been through
-a whole CI run yet. The planted fault (three of the six feedback capacitor
+which now has a larger decoupling capacitor (preamp_thd then reads -68.5 dB
+at tt in `signoff sim`). Neither change has been through a whole CI run
+yet. The planted fault (three of the six feedback capacitor
 units left out) was caught by preamp_gain.
 
 ## Design notes
