@@ -48,9 +48,10 @@ xdut elec ref vcm vrefp vrefn clk test testp testn mrst_l bit vdd 0 channel
 * start state
 * The run starts from the settled state at full supply. The preamp inputs settle through
 * the bias chains over tens of milliseconds, so every preamp node starts at its level in
-* the tt operating point (channel_ic.inc, from scripts/nodeset.tcl). The summing and
-* common-mode feedback nodes of both integrators touch only capacitors and gates in the
-* sampling phase, so they start at their settled levels as well.
+* the operating point of the corner (channel_ic.inc, from scripts/nodeset.tcl). The summing
+* and common-mode feedback nodes of both integrators touch only capacitors and gates in
+* the sampling phase, so they start at their tt levels and settle within the 64 clocks
+* that the decode drops.
 .include $ROOT/benches/channel_ic.inc
 .ic v(xdut.xmod.xint1.sump)=0.6 v(xdut.xmod.xint1.sumn)=0.6
 + v(xdut.xmod.xint2.sump)=0.6 v(xdut.xmod.xint2.sumn)=0.6
@@ -58,6 +59,7 @@ xdut elec ref vcm vrefp vrefn clk test testp testn mrst_l bit vdd 0 channel
 
 .control
 save v(clk) v(bit) i(vsupply) v(vdd) v(vcm) v(xdut.out)
+save i(vcmsource) i(vrefpsource) i(vrefnsource) v(vrefp) v(vrefn)
 save v(xdut.xmod.o1p) v(xdut.xmod.o1n) v(xdut.xmod.o2p) v(xdut.xmod.o2n)
 
 * 64 settling clocks and one period of the tone end at 562.0 us
@@ -68,10 +70,14 @@ if finish < 562.9u
   quit 1
 end
 
-* power from the average supply current at the channel pin
-meas tran current avg i(vsupply) from=20u to=563u
-meas tran voltage avg v(vdd) from=20u to=563u
-let power = -current * voltage * 1e6
+* power delivered to the channel by the supply, vcm and both references
+let delivered = -i(vsupply)*v(vdd) - i(vcmsource)*v(vcm) - i(vrefpsource)*v(vrefp) - i(vrefnsource)*v(vrefn)
+let supplied = -i(vsupply)*v(vdd)
+meas tran channel avg delivered from=20u to=563u
+meas tran supplypin avg supplied from=20u to=563u
+let power = channel * 1e6
+let supply_uw = supplypin * 1e6
+echo "supply_uw = $&supply_uw"
 echo "power_uw = $&power"
 
 * integrator peak swings per side
