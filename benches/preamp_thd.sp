@@ -40,8 +40,7 @@ rhold2 e2 ref 1T
 xdut elec ref out out vcm ib1 ib2 vdd 0 preamp_core
 
 * The clocked load keeps Newton from the chain operating point, so the preamp nodes are
-* held at their tt levels for the operating point and released at t = 0. At other corners
-* the levels are a few tens of mV off and the inputs drift during the run.
+* held at the operating-point levels of the corner and released at t = 0.
 .include $ROOT/benches/preamp_ic.inc
 
 

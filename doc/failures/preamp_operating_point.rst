@@ -26,7 +26,7 @@ Fix
 ---
 ``scripts/nodeset.tcl`` holds the levels of every preamp node from an
 ``op`` of ``preamp_ac`` at tt, ss_cold and ff_hot, and writes them as a
-nodeset (``benches/preamp_nodeset.inc``, ``benches/channel_nodeset.inc``)
+nodeset (``benches/preamp_nodeset.inc``)
 or as initial conditions (``benches/preamp_ic.inc``,
 ``benches/channel_ic.inc``). Each level is an expression that picks the
 corner's column by the supply, so a run at another supply starts from the
