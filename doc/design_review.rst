@@ -32,8 +32,8 @@ finding stands on ``signoff/pending``.
      - high
      - f_low at or under about 35 Hz at ff_hot, where it is highest. The
        preamp now biases its inputs through bias-tracked PMOS chains (see
-       ``doc/failures/preamp_gate_current.rst``), and f_low is 32 Hz at
-       ff_hot.
+       ``doc/failures/preamp_gate_current.rst``), and f_low is 33.6 Hz at
+       ff_hot in the CI run of cc8e9d8.
      - ``preamp_thd`` and ``preamp_ac`` (f_low_hz) at ff_hot.
    * - R3
      - The SC common-mode feedback node and the summing nodes have no DC path,
@@ -65,9 +65,9 @@ finding stands on ``signoff/pending``.
        ff_hot, so no 1 to 100 Hz window holds.
      - high
      - The chain elements conduct a current set by a replica in the bias
-       cell rather than their own leakage, so f_low spans 4.7 Hz (ss_cold) to
-       32 Hz (ff_hot). preamp_ac still sweeps from 1 uHz, and one period is
-       dropped before the THD FFT.
+       cell rather than their own leakage, so f_low spans 4.9 Hz (ss_cold)
+       to 33.6 Hz (ff_hot) in the CI run of cc8e9d8. preamp_ac still sweeps
+       from 1 uHz, and one period is dropped before the THD FFT.
      - ``preamp_ac`` (f_low_hz, gain_db) at every corner, ``preamp_thd``.
    * - R7
      - A start-up figure taken from the ramp's start or end could not pass,
@@ -95,8 +95,9 @@ finding stands on ``signoff/pending``.
    * - R10
      - At f_low = 100 Hz the pseudo-resistor noise is 1.26 uV, not 0.5 uV.
      - low
-     - The chains carry the input gate current, and their noise is about
-       3.8 uV2 a side at tt with Cin at 80 pF. Cin is now 120 pF a side (see
+     - The chains carry the input gate current, and their noise was 3.8 uV2
+       a side at tt with Cin at 80 pF (noise breakdown of ``preamp_noise``
+       at tt). Cin is now 120 pF a side (see
        ``doc/failures/preamp_noise.rst``).
      - ``preamp_noise`` at every corner. It is missed at ff_hot and listed.
    * - R11
@@ -114,10 +115,12 @@ finding stands on ``signoff/pending``.
        ss_cold and more at the other corners, so no precharge switch is
        needed. A power-up transient from zero supply gives the time until out
        is within 10 mV and both inputs within 5 mV of their final levels.
-     - ``preamp_powerup`` (start_ms, at most 1000 ms) at every corner.
+     - ``preamp_powerup`` (start_ms, at most 1000 ms) at every corner: 196,
+       574 and 82 ms at tt, ss_cold and ff_hot in the CI run of cc8e9d8.
    * - D1
      - Found while building the preamp: the thin-oxide input pair sources
-       0.1 nA (tt) to 0.3 nA (ff_hot) of gate tunnelling current, about a
+       0.11 nA (tt) to 0.30 nA (ff_hot, ``op`` of ``preamp_ac``) of gate
+       tunnelling current, about a
        thousand times what the planned stacks carry, so the inputs had no
        operating point, and its shot noise through 20 pF of Cin alone came to
        about 4 uVrms.

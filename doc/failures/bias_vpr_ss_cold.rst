@@ -3,7 +3,8 @@ Chain gate bias out of range at ss_cold
 
 Symptom
 -------
-vpr sits at 16 mV at ss_cold (0.137 V at tt, 0.308 V at ff_hot), and the
+vpr sits at 16 mV at ss_cold (0.137 V at tt, 0.308 V at ff_hot, ``op`` of
+``preamp_ac`` at each corner), and the
 25-element replica carries 3.2 nA instead of about 13 nA.
 
 Cause

@@ -3,7 +3,8 @@ THD figure read the start-up period
 
 Symptom
 -------
-``preamp_thd`` printed -61.48 dB at tt, while the same ``thd.txt`` read from
+``preamp_thd`` printed -61.48 dB at tt (``signoff sim signoff/channel.toml
+preamp_thd --corner tt``), while the same ``thd.txt`` read from
 1 ms on gave -69.05 dB, with HD3 to HD5 near -92 dB instead of -66 dB.
 
 Cause
