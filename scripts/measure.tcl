@@ -1,6 +1,7 @@
 # Measurement procedures shared by the bench post scripts
 package require Tcl 8.6
 package require math::fourier
+package require math::linearalgebra
 
 namespace eval measure {}
 
@@ -214,6 +215,91 @@ proc measure::thd_db {values periods order} {
         set harmonics 1e-300
     }
     return [expr {10.0 * log10($harmonics / $fundamental)}]
+}
+
+# Slow drift
+# A Legendre polynomial up to degree is fitted jointly with the tone and its
+# harmonics up to order, and only the polynomial is taken away. An exactly
+# periodic record then fits with zero drift and keeps its harmonics.
+proc measure::remove_drift {values periods order degree} {
+    set n [llength $values]
+    if {![string is integer -strict $degree] || $degree < 0} {
+        fail "drift degree must be a whole number from 0, got '$degree'"
+    }
+    set size [expr {$degree + 1 + 2 * $order}]
+    if {$n < 2 * $size} {
+        fail "$n samples are too few for a drift fit of $size terms"
+    }
+    set pi [expr {acos(-1.0)}]
+
+    # Basis
+    set columns {}
+    for {set m 0} {$m <= $degree} {incr m} {
+        lappend columns {}
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        set u [expr {2.0 * $i / ($n - 1) - 1.0}]
+        set previous 1.0
+        set current $u
+        lset columns 0 end+1 1.0
+        if {$degree >= 1} {
+            lset columns 1 end+1 $u
+        }
+        for {set m 1} {$m < $degree} {incr m} {
+            set next [expr {((2 * $m + 1) * $u * $current - $m * $previous) / ($m + 1)}]
+            set previous $current
+            set current $next
+            lset columns [expr {$m + 1}] end+1 $next
+        }
+    }
+    for {set k 1} {$k <= $order} {incr k} {
+        set cosine {}
+        set sine {}
+        for {set i 0} {$i < $n} {incr i} {
+            set phase [expr {2.0 * $pi * $k * $periods * $i / $n}]
+            lappend cosine [expr {cos($phase)}]
+            lappend sine [expr {sin($phase)}]
+        }
+        lappend columns $cosine $sine
+    }
+
+    # Normal equations
+    set gram {}
+    set right {}
+    for {set a 0} {$a < $size} {incr a} {
+        set row {}
+        set column_a [lindex $columns $a]
+        for {set b 0} {$b < $size} {incr b} {
+            if {$b < $a} {
+                lappend row [lindex $gram $b $a]
+                continue
+            }
+            set sum 0.0
+            foreach x $column_a y [lindex $columns $b] {
+                set sum [expr {$sum + $x * $y}]
+            }
+            lappend row $sum
+        }
+        lappend gram $row
+        set sum 0.0
+        foreach x $column_a v $values {
+            set sum [expr {$sum + $x * $v}]
+        }
+        lappend right $sum
+    }
+    set weights [math::linearalgebra::solvePGauss $gram $right]
+
+    # Drift taken away
+    set result $values
+    for {set m 0} {$m <= $degree} {incr m} {
+        set weight [lindex $weights $m]
+        set i 0
+        foreach x [lindex $columns $m] {
+            lset result $i [expr {[lindex $result $i] - $weight * $x}]
+            incr i
+        }
+    }
+    return $result
 }
 
 # Command-line options

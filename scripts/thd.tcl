@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 array set option [measure::options $argv {
-    tone 1000 clock 1.024e6 drop 1 periods 4 order 5 lead 5e-9
+    tone 1000 clock 1.024e6 drop 1 periods 4 order 5 degree 4 lead 5e-9
 }]
 
 set path [measure::run_file thd.txt]
@@ -26,4 +26,10 @@ if {[llength $instants] < $count} {
 }
 set samples [measure::sample $time $out [lrange $instants 0 [expr {$count - 1}]]]
 
-puts [format "thd_db = %.2f" [measure::thd_db $samples [expr {int($option(periods))}] [expr {int($option(order))}]]]
+# Distortion without the slow drift
+# The tone shifts the preamp's DC level, which settles with the high-pass time
+# constant (5 to 32 ms), and through the rectangular window that decay reads as harmonics.
+set periods [expr {int($option(periods))}]
+set order [expr {int($option(order))}]
+set samples [measure::remove_drift $samples $periods $order $option(degree)]
+puts [format "thd_db = %.2f" [measure::thd_db $samples $periods $order]]
