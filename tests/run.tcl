@@ -167,13 +167,22 @@ shifted_case
 # Distortion records
 set harmonic2 0.0
 set harmonic3 0.0
+set harmonic6 0.0
+set harmonic7 0.0
 set settling 0.0
+set drift 0.0
+set drift_time 1.0
+set slope 0.0
 # The settling term is a ramp that ends exactly at 1 ms, inside the dropped period.
+# The drift term decays from t = 0 and runs on through the whole record.
 proc preamp_out {t} {
-    global pi harmonic2 harmonic3 settling
+    global pi harmonic2 harmonic3 harmonic6 harmonic7 settling drift drift_time slope
     set w [expr {2.0 * $pi * 1000.0 * $t}]
     set start [expr {$t < 1e-3 ? $settling * (1.0 - $t / 1e-3) : 0.0}]
-    return [expr {0.6 + $start + 0.2 * sin($w) + 0.2 * $harmonic2 * sin(2.0 * $w) + 0.2 * $harmonic3 * sin(3.0 * $w + 0.3)}]
+    set level [expr {0.6 + $start + $drift * exp(-$t / $drift_time) + $slope * $t}]
+    set tone [expr {0.2 * sin($w) + 0.2 * $harmonic2 * sin(2.0 * $w) + 0.2 * $harmonic3 * sin(3.0 * $w + 0.3)}]
+    set high [expr {0.2 * $harmonic6 * sin(6.0 * $w + 1.0) + 0.2 * $harmonic7 * sin(7.0 * $w + 2.0)}]
+    return [expr {$level + $tone + $high}]
 }
 proc thd_record {h2 h3 clocks folder} {
     thd_settling_record 0.0 $h2 $h3 $clocks $folder
@@ -184,6 +193,16 @@ proc thd_settling_record {start h2 h3 clocks folder} {
     set harmonic3 $h3
     set settling $start
     generate::analog [file join $folder thd.txt] $vdd $period $clocks preamp_out
+    set settling 0.0
+}
+proc thd_drift_record {amplitude time_constant ramp h2 h3 clocks folder} {
+    global drift drift_time slope
+    set drift $amplitude
+    set drift_time $time_constant
+    set slope $ramp
+    thd_record $h2 $h3 $clocks $folder
+    set drift 0.0
+    set slope 0.0
 }
 set thd_env [list SIGNOFF_VDD $vdd]
 expect_figure thd_pure thd.tcl {thd_record 0.0 0.0 5200} {} $thd_env thd_db -400 -100
@@ -195,6 +214,57 @@ expect_figure thd_settling_dropped thd.tcl {thd_settling_record 0.05 0.0 0.0 520
 expect_failure thd_short_record thd.tcl {thd_record 0.0 0.0 4000} {} $thd_env thd_db
 expect_failure thd_missing_file thd.tcl {list} {} $thd_env thd_db
 expect_failure thd_garbled thd.tcl {garble thd.txt "2.0e-9 0.0 2.0e-9 --"} {} $thd_env thd_db
+
+# Drifting records
+# 20 mV decaying from t = 0 with 30 ms and 5 ms, and a ramp of 2 mV/ms.
+expect_figure thd_drift_slow thd.tcl {thd_drift_record 0.02 30e-3 0.0 0.0 0.0 5200} {} $thd_env thd_db -400 -100
+expect_figure thd_drift_fast thd.tcl {thd_drift_record 0.02 5e-3 0.0 0.0 0.0 5200} {} $thd_env thd_db -400 -100
+expect_figure thd_drift_linear thd.tcl {thd_drift_record 0.0 1.0 2.0 0.0 0.0 5200} {} $thd_env thd_db -400 -100
+expect_figure thd_drift_fast_third thd.tcl {thd_drift_record 0.02 5e-3 0.0 0.0 0.001 5200} {} $thd_env thd_db -60.2 -59.8
+expect_figure thd_drift_falling_third thd.tcl {thd_drift_record -0.02 5e-3 -2.0 0.0 0.001 5200} {} $thd_env thd_db -60.2 -59.8
+expect_figure thd_drift_slow_second thd.tcl {thd_drift_record 0.02 30e-3 2.0 0.001 0.0 5200} {} $thd_env thd_db -60.2 -59.8
+expect_figure thd_drift_double thd.tcl {thd_drift_record 0.02 5e-3 0.0 0.002 0.0 5200} {} $thd_env thd_db -54.2 -53.8
+expect_failure thd_drift_bad_degree thd.tcl {thd_drift_record 0.02 5e-3 0.0 0.0 0.0 5200} {-degree 2.5} $thd_env thd_db
+expect_failure thd_drift_negative_degree thd.tcl {thd_drift_record 0.02 5e-3 0.0 0.0 0.0 5200} {-degree -1} $thd_env thd_db
+expect_failure thd_missing_vdd thd.tcl {thd_record 0.0 0.0 5200} {} {} thd_db
+
+# Distortion procedures on sampled records
+source [file join $root scripts measure.tcl]
+
+proc expect_value {name value low high} {
+    result $name [expr {$value >= $low && $value <= $high}] "[format %.3f $value], expected $low to $high"
+}
+
+# 4096 samples from 1 ms on, at the clock
+proc thd_samples {amplitude time_constant h3 h6 h7} {
+    global drift drift_time harmonic3 harmonic6 harmonic7 clock
+    set drift $amplitude
+    set drift_time $time_constant
+    set harmonic3 $h3
+    set harmonic6 $h6
+    set harmonic7 $h7
+    set values {}
+    for {set i 0} {$i < 4096} {incr i} {
+        lappend values [preamp_out [expr {1e-3 + $i / $clock}]]
+    }
+    set drift 0.0
+    set harmonic3 0.0
+    set harmonic6 0.0
+    set harmonic7 0.0
+    return $values
+}
+
+# The decay alone reads near -52 dB through the plain rectangular window.
+set values [thd_samples 0.02 5e-3 0.0 0.0 0.0]
+expect_value thd_rectangular_drift [measure::thd_db $values 4 5] -54.0 -50.0
+expect_value thd_removed_drift [measure::thd_db [measure::remove_drift $values 4 5 4] 4 5] -400 -100
+
+# Harmonics 6 and 7 lie outside the fit and must not move the figure.
+set values [thd_samples 0.0 1.0 0.001 0.001 0.001]
+set plain [measure::thd_db $values 4 5]
+set removed [measure::thd_db [measure::remove_drift $values 4 5 4] 4 5]
+expect_value thd_periodic_plain $plain -60.1 -59.9
+expect_value thd_periodic_unchanged [expr {abs($removed - $plain)}] 0.0 0.1
 
 puts ""
 if {[llength $missed]} {
