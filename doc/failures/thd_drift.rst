@@ -52,3 +52,13 @@ Test                           Record                                      Expec
 A degree that is not a whole number from 0 is an error, as are a missing
 ``SIGNOFF_VDD``, a missing or garbled ``thd.txt`` and a short record. Each of
 the drift cases fails with the fit left out (``-degree 0``).
+
+Figures
+-------
+``signoff sim signoff/channel.toml preamp_thd --corner tt`` on commit
+c902a65 read -67.87 dB with the fit. The script of commit 7dc786c read
+-68.51 dB on the same ``thd.txt``. The fitted drift spans only 0.38 mV over
+that record, and the difference is mostly HD2 (-68.6 dB before, -68.0 dB
+after), which the drift's leakage had partly cancelled. Degrees 2 to 6 all
+read -67.86 to -67.87 dB on it. The ss_cold and ff_hot corners have not been
+run with the fit.
