@@ -1,0 +1,59 @@
+Preamp operating point from levels kept per corner
+==================================================
+
+Symptom
+-------
+The .ac and .noise preamp decks reached their operating point only from
+nodesets that ``scripts/nodeset.tcl`` held for tt, ss_cold and ff_hot. A
+mismatch sample moves the chain nodes, and the same circuit started from
+another point (a 0 V source added in series with an OTA input) converged
+to out levels 25 to 45 mV away at ss_cold and ff_hot, or fell back to
+ngspice's 10 us transient operating point.
+
+Cause
+-----
+The chains carry about 0.1 nA, so ngspice's current tolerance of 1 pA is
+1% of it, and the gain of about 80 from the chains to out
+(doc/failures/preamp_offset.rst) turns a small error at the chain nodes into
+tens of mV at out. Gmin and source stepping both fail, and nodesets on the
+preamp_core nets alone, without those inside xbias and xota, do not converge
+either. A transient op by ngspice's ``optran`` failed with "timestep too
+small" for steps of 0.1 and 1 ms and took 4.5 minutes a run at 10 us.
+An ``op`` after a transient starts from scratch, not from the transient's
+last point.
+
+Fix
+---
+``benches/preamp_nodeset.inc`` (``tclsh scripts/nodeset.tcl xdut out``) now
+holds no levels. Its own ``.control`` block runs before the deck's: the
+sources ramp from zero in 100 us, a 1 s transient settles the chains, each
+node's last level is passed to a ``.nodeset`` parameter with
+``alterparam``, and ``reset`` brings the circuit back for the deck's ``op``,
+which then converges directly. signoff keeps a sample's mismatch across
+``reset``. The decks keep a dc value beside each ramp for the ``op``, and
+vcm has 100 nF to ground, because the ramp stopped with "timestep too
+small" at vcm on ss_cold and on one tt sample without it.
+
+From ``signoff sim signoff/channel.toml preamp_ac preamp_noise preamp_loop
+--corner tt,ss_cold,ff_hot --samples 0 -j 2`` at bd120ff, against the same
+run with the per-corner nodesets at 7dc786c:
+
+==============  ===============  ===============  ===============
+Figure          tt               ss_cold          ff_hot
+==============  ===============  ===============  ===============
+gain_db         45.993 (45.993)  45.874 (45.874)  45.837 (45.837)
+f_high_khz      13.987 (13.987)  11.029 (11.029)  18.053 (18.053)
+f_low_hz        16.751 (16.746)  4.854 (4.855)    33.610 (33.614)
+vn_uvrms        3.804 (3.804)    3.123 (3.124)    4.972 (4.972)
+pm_deg          95.49 (95.49)    94.87 (94.87)    97.77 (97.77)
+out - vcm (mV)  1.5 (1.1)        6.5 (6.4)        -23.5 (-22.9)
+==============  ===============  ===============  ===============
+
+The bracketed figures are the old start. out moves by up to 0.6 mV between
+starts, the tolerance of the ``op`` itself. All 20 mismatch samples of
+preamp_ac at tt reach their operating point this way.
+
+The settled start still names the nets, inside xbias and xota too, so the
+extracted core needs those nets labelled or a new list. The clocked decks
+(preamp_thd, record, test) still start from ``benches/preamp_ic.inc`` and
+``benches/channel_ic.inc``, whose levels are kept per corner.
