@@ -16,6 +16,7 @@ deps:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 include mk/rtl.mk
+include mk/crossings.mk
 
 # Measurement scripts and logic
 test: deps rtl
