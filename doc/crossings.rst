@@ -1,0 +1,379 @@
+Corner crossings
+================
+
+The locked limits close the channel at three corners: tt, ss_cold (slow, 1.08
+V, -20 C) and ff_hot (fast, 1.32 V, 85 C). The two extremes move process,
+supply, temperature and passives together, but the specification's ranges also
+allow the crossings, such as slow transistors at 85 C or fast ones at 1.08 V.
+Before the corners count as closed, each block's shortest bench is run once at
+those crossings, outside CI.
+
+``sweeps/crossings.toml`` includes ``signoff/channel.toml`` and adds ten
+corners to the three of the lock, so every bench and row is the one that CI
+runs. It sits outside ``signoff/`` because CI runs every configuration there.
+vcm is 0.6 V and vref is 0.4 V at every corner, as in the lock.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd (V)
+     - temp (C)
+     - res, cap
+     - hbt
+   * - ss_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32
+     - -20
+     - bcs
+     - bcs
+   * - ff_hot_low
+     - ff
+     - 1.08
+     - 85
+     - bcs
+     - bcs
+   * - ss_cold_high
+     - ss
+     - 1.32
+     - -20
+     - wcs
+     - wcs
+   * - ss_cold_bcs
+     - ss
+     - 1.08
+     - -20
+     - bcs
+     - wcs
+   * - ff_hot_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+     - bcs
+   * - sf_hot_low
+     - sf
+     - 1.08
+     - 85
+     - typical
+     - typical
+   * - fs_hot_low
+     - fs
+     - 1.08
+     - 85
+     - typical
+     - typical
+   * - sf_cold_high
+     - sf
+     - 1.32
+     - -20
+     - typical
+     - typical
+   * - fs_cold_high
+     - fs
+     - 1.32
+     - -20
+     - typical
+     - typical
+
+sf is slow NMOS with fast PMOS and fs the reverse (``mos_sf`` and ``mos_fs`` of
+the kit's ``cornerMOSlv.lib``). In ss_cold_bcs and ff_hot_wcs the passives
+are set against the transistors. The HBT corner follows the transistors there,
+which makes no difference because the channel has no HBT.
+
+Running the sweep
+-----------------
+
+``make crossings`` runs the short benches below at every crossing corner, one
+``signoff sim sweeps/crossings.toml BENCH --corner C --samples 0`` each, and
+prints a table of every row against its limit. Mismatch samples are not part
+of the sweep. The runs go one at a time unless ``CROSSINGS_JOBS`` says
+otherwise (``make crossings CROSSINGS_JOBS=2``), and each ``signoff sim``
+uses one core. ``CROSSINGS_CORNERS`` narrows the corners.
+
+.. list-table:: Benches of the sweep
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Rows
+   * - preamp_core
+     - preamp_ac, preamp_loop
+     - preamp_gain, preamp_bandwidth, preamp_highpass, preamp_phase_margin
+   * - integ1 and its OTA
+     - int1_loop
+     - int1_loop_margin, int1_cm_loop_margin
+   * - integ2
+     - int2_loop
+     - int2_loop_margin, int2_cm_loop_margin
+   * - bias
+     - bias_startup at ramp_us 0, 1 and 1000
+     - bias_startup (worst of the three)
+   * - comparator, clockgen, testmux
+     - test at vtest = 0.2 V (``make crossings-channel``)
+     - test_density
+
+The comparator, clockgen and testmux have no bench shorter than the
+whole-channel ``test``, which takes 15 to 25 minutes a run, so it has its own
+target. ``CROSSINGS_CHANNEL_CORNERS`` picks its corners.
+
+Every run writes what signoff printed, its exit status and its CPU time to
+``build/crossings/short/BENCH.CORNER.txt`` (``build/crossings/channel/`` for
+the channel target), next to signoff's own folder with the deck and the
+ngspice log. A failed run does not stop the others. The table at the end is
+also kept as ``summary.txt``, and the target exits with an error when any
+figure is missed or missing. Each target empties its folder first, so the
+table only holds runs that the target made.
+
+Results
+-------
+
+All figures below come from one ``make crossings CROSSINGS_JOBS=2`` on commit
+1161c52 of branch wt-crossings, run on 2026-12-23, on the schematic. It took
+12 minutes of wall clock and 24 CPU minutes for 50 runs. No row was missed.
+Twenty figures are missing, at the four cold corners with a 1.32 V supply,
+and the next section gives the reason for each.
+
+.. list-table:: Transistors against supply, temperature and passives
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_hot
+     - ff_cold
+     - ff_hot_low
+     - ss_cold_high
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - preamp_gain (dB)
+     - 45 to 47
+     - 45.87
+     - no figure
+     - 45.81
+     - no figure
+     - 46.07
+     - 45.65
+   * - preamp_bandwidth (kHz)
+     - at least 8
+     - 11.0
+     - no figure
+     - 17.1
+     - no figure
+     - 15.8
+     - 12.6
+   * - preamp_highpass (Hz)
+     - at most 100
+     - 10.6
+     - no figure
+     - 32.9
+     - no figure
+     - 5.8
+     - 24.7
+   * - preamp_phase_margin (deg)
+     - at least 55
+     - 94.9
+     - no figure
+     - 97.5
+     - no figure
+     - 95.7
+     - 96.9
+   * - int1_loop_margin (deg)
+     - at least 60
+     - 85.4
+     - 85.0
+     - 82.8
+     - no figure
+     - 82.8
+     - 87.5
+   * - int1_cm_loop_margin (deg)
+     - at least 45
+     - 104.9
+     - 115.7
+     - 109.7
+     - no figure
+     - 93.5
+     - 116.7
+   * - int2_loop_margin (deg)
+     - at least 60
+     - 84.4
+     - 83.6
+     - 81.9
+     - 85.2
+     - 83.0
+     - 85.4
+   * - int2_cm_loop_margin (deg)
+     - at least 45
+     - 105.0
+     - 115.6
+     - 109.4
+     - 116.8
+     - 95.0
+     - 117.2
+   * - bias_startup (us)
+     - at most 20
+     - 0.86
+     - 0.79
+     - 0.70
+     - 0.90
+     - 0.88
+     - 0.74
+   * - Status
+     -
+     - met
+     - no figure for the preamp
+     - met
+     - no figure for the preamp and integ1
+     - met
+     - met
+
+.. list-table:: Skewed NMOS and PMOS
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - sf_hot_low
+     - fs_hot_low
+     - sf_cold_high
+     - fs_cold_high
+   * - preamp_gain (dB)
+     - 45 to 47
+     - 45.94
+     - 45.85
+     - no figure
+     - no figure
+   * - preamp_bandwidth (kHz)
+     - at least 8
+     - 13.7
+     - 13.5
+     - no figure
+     - no figure
+   * - preamp_highpass (Hz)
+     - at most 100
+     - 22.2
+     - 15.6
+     - no figure
+     - no figure
+   * - preamp_phase_margin (deg)
+     - at least 55
+     - 95.5
+     - 96.1
+     - no figure
+     - no figure
+   * - int1_loop_margin (deg)
+     - at least 60
+     - 84.0
+     - 84.6
+     - no figure
+     - 86.6
+   * - int1_cm_loop_margin (deg)
+     - at least 45
+     - 110.8
+     - 105.3
+     - no figure
+     - 115.3
+   * - int2_loop_margin (deg)
+     - at least 60
+     - 82.9
+     - 83.3
+     - 83.9
+     - 84.9
+   * - int2_cm_loop_margin (deg)
+     - at least 45
+     - 110.9
+     - 104.9
+     - 118.2
+     - 115.1
+   * - bias_startup (us)
+     - at most 20
+     - 0.77
+     - 1.04
+     - 0.87
+     - 0.83
+   * - Status
+     -
+     - met
+     - met
+     - no figure for the preamp and integ1
+     - no figure for the preamp
+
+Runs without a figure
+---------------------
+
+Preamp at -20 C and 1.32 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``preamp_ac`` and ``preamp_loop`` printed no figure at ff_cold, ss_cold_high,
+sf_cold_high and fs_cold_high. The log of ``preamp_ac`` at ss_cold_high reads
+as follows, and the other seven end the same way::
+
+    Note: Starting spice3 gmin stepping
+    Warning: spice3 gmin stepping failed
+    Note: Starting source stepping
+    Warning: source stepping failed
+    Note: Transient op started
+    Note: Transient op finished successfully
+    no figures: out sits at 0.38053 V, the operating point is off
+
+out sat at 0.416 V (ff_cold), 0.381 V (ss_cold_high), 0.521 V (sf_cold_high)
+and 0.295 V (fs_cold_high) in ``preamp_ac``, and within 25 mV of those in
+``preamp_loop``.
+
+We read this as the wrong start, not as a fault of the preamp. The nodeset
+(``benches/preamp_nodeset.inc``) picks its column by the supply alone, so each
+of these corners starts from the levels that ff_hot has at 85 C. The chain
+gate bias vpr moves strongly with process and temperature (16 mV at ss_cold,
+0.308 V at ff_hot, ``doc/failures/bias_vpr_ss_cold.rst``), and Newton finds the
+chain operating point only from within a few mV of it. Two more runs back this
+reading. Neither is part of the table above.
+
+- ``preamp_powerup``, which starts every node at 0 V and needs no nodeset,
+  settled with out within 50 mV of 0.6 V at all four corners (``signoff sim
+  sweeps/crossings.toml preamp_powerup --corner C --samples 0``, commit
+  1161c52). preamp_settling was 79 ms at ff_cold, 578 ms at ss_cold_high,
+  133 ms at sf_cold_high and 295 ms at fs_cold_high, against 1000 ms.
+- A copy of the generated ``preamp_ac`` deck, with the nodeset's supply bounds
+  edited so that it starts from the tt or the ss_cold column, found the
+  operating point at ff_cold, sf_cold_high and fs_cold_high from both columns,
+  with the same figures from each. ss_cold_high converged only from the
+  ss_cold column. The gain was 45.9 to 46.1 dB, the bandwidth 11.9 to
+  17.9 kHz and the high-pass corner 5.1 to 34.4 Hz, all within their limits.
+
+The preamp rows at these four corners stay without a figure until the benches
+can start there, for example from nodeset columns taken at these corners.
+
+First integrator at ss_cold_high and sf_cold_high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``int1_loop`` printed no pm_deg or cm_pm_deg at ss_cold_high and
+sf_cold_high. The bench withholds its margins when the held state's output
+common mode is more than 20 mV from vcm, and its printed line at ss_cold_high
+holds::
+
+    tcm050=0.61537, tcm060=0.61932, tcm070=0.62285,
+    cm_err_sum050_mv=15.332, cm_err_sum060_mv=19.328, cm_err_sum070_mv=22.861,
+    cm_err_mv=22.861
+
+At sf_cold_high cm_err_mv was 23.8 mV. The held state here agrees with the
+clocked transient, because cm_err at each summing-node case equals the
+transient's own output common mode (tcm) less vcm. So the bound trips on a
+real offset of the common-mode feedback, not on a held state gone wrong. The
+offset grows with slow NMOS, cold and a high supply, and with the summing
+nodes at 0.7 V. For the same three cases ``int1_loop`` gave a worst of
+14.8 mV at ss_cold, 12.3 mV at tt and -9.0 mV at ff_hot (diagnostic runs at
+commit 1161c52), and 19.9 mV at fs_cold_high in the sweep, just inside the
+bound. The log still holds the loop phases at the crossover from before that
+check (-92.8 deg differential and -63.0 deg common mode at ss_cold_high, so
+margins of about 87 and 117 deg), but they are not figures of the run. ``int2_loop`` met its rows at both
+corners.
+
+Whole channel
+-------------
+
+Not run yet.
