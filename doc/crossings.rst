@@ -376,4 +376,36 @@ corners.
 Whole channel
 -------------
 
-Not run yet.
+The ``test`` bench was run at three of the crossings with ``make
+crossings-channel CROSSINGS_CHANNEL_CORNERS="ss_hot ff_cold sf_hot_low"
+CROSSINGS_JOBS=2`` on commit 1161c52, on 2026-12-23. We chose the slow corner
+at low supply and 85 C, the fast corner at -20 C, where the clock
+generator's delays and so its non-overlap gaps are shortest, and slow NMOS at
+low supply, which weakens the NMOS side of the comparator and the switches. The three runs took 45 minutes of
+wall clock and 67 CPU minutes.
+
+.. list-table:: Whole channel in test mode, vtest = 0.2 V
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_hot
+     - ff_cold
+     - sf_hot_low
+     - Status
+   * - test_density (density_err)
+     - at most 0.02
+     - 0
+     - 0
+     - 0
+     - met
+   * - Run time (min)
+     -
+     - 21.2
+     - 23.7
+     - 22.8
+     -
+
+Each run counted 192 ones in 256 clocks, which is exactly the ideal density
+of 0.75 at vtest = 0.2 V. The other seven crossings, and vtest = -0.2 and 0 V,
+were not run.
