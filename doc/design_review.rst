@@ -129,3 +129,68 @@ finding stands on ``signoff/pending``.
        chain for the high-pass corner, and Cin of 120 pF.
      - ``preamp_ac``, ``preamp_noise`` and ``preamp_powerup`` at every
        corner.
+   * - R12
+     - The divider multiplies the mismatch of the two chain drops into the
+       output offset. Twenty mismatch samples at tt put out between 27.6 mV
+       below and 65.8 mV above vcm (sigma 24.1 mV), and one sample printed
+       no AC figures.
+     - high
+     - Not fixed yet. The attribution (``doc/failures/preamp_offset.rst``)
+       shows that the input pair leads, because the loop's DC gain from an
+       input-referred error to out is about 80, not 22. Resizing the chains
+       cannot bring it into the row.
+     - Own row ``preamp_offset`` (at most 35 mV on each of 20 samples at tt,
+       derivation beside the row in ``signoff/channel.toml``). It is missed
+       and listed on ``signoff/pending``.
+   * - R13
+     - The preamp decks reached their operating point only from nodesets
+       kept per corner, which a mismatch sample or an extracted netlist can
+       invalidate.
+     - high
+     - preamp_ac, preamp_noise and preamp_loop settle their own start with
+       a ramp and a 1 s transient, then hand the levels to ``.nodeset``
+       (``doc/failures/preamp_settled_start.rst``). preamp_thd, record and
+       test still start from levels kept per corner.
+     - All 20 samples of ``preamp_offset`` reach their operating point. The
+       clocked decks and the extracted core are listed on
+       ``signoff/pending``.
+   * - R14
+     - Input noise at ff_hot is 4.97 uVrms against 4.
+     - high
+     - Not fixed. Four attempts are recorded in
+       ``doc/failures/preamp_noise.rst``, and the row stays on the pending
+       list with its best figure until the rest of the specification is
+       built.
+     - ``preamp_noise`` at every corner.
+   * - R15
+     - The tone shifts out's DC level, and the decay leaks into the harmonic
+       bins of a rectangular window.
+     - medium
+     - ``scripts/thd.tcl`` fits a slow polynomial jointly with the tone and
+       its harmonics and removes only the polynomial
+       (``doc/failures/thd_drift.rst``).
+     - The THD tests in ``tests/run.tcl`` with decaying offsets and ramps,
+       and ``preamp_thd`` at every corner.
+   * - R16
+     - A large electrode step blinds the channel for tens of milliseconds.
+     - medium
+     - Not fixed. The specification has no recovery row, and an
+       artifact-recovery mode is work beyond it.
+     - None.
+   * - R17
+     - The gain and upper corner depend on the electrode's series
+       capacitance.
+     - medium
+     - Not done yet. The datasheet will state the input capacitance and give
+       gain and upper corner against the electrode's series capacitance and
+       resistance from a recorded sweep.
+     - Pending with the datasheet.
+   * - R18
+     - A whole CI run took 97 minutes on 8 cores against an aim of 30 and a
+       limit of 120.
+     - high
+     - The channel decks give XSPICE's trtol back its usual 7 and set abstol
+       to 100 pA, which halves the time points a clock without the
+       "timestep too small" stops that every other loosening met
+       (``doc/failures/xspice_trtol.rst``).
+     - CI's recorded wall time and CPU table in ``doc/ci_time.rst``.
