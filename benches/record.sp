@@ -57,20 +57,12 @@ xdut elec ref vcm vrefp vrefn clk test testp testn mrst_l bit vdd 0 channel
 + v(xdut.xmod.xint2.sump)=0.6 v(xdut.xmod.xint2.sumn)=0.6
 + v(xdut.xmod.xint1.xamp.cmfb)=0.27 v(xdut.xmod.xint2.xamp.cmfb)=0.25
 
-* solver
-* XSPICE cuts trtol to 1 for the whole circuit once A devices are present, which doubles
-* the time points. We give it back its usual 7 and raise abstol to 100 pA. With abstol at
-* 1 pA, a step cut at a clock edge never recovered and the run stopped with "timestep too
-* small" (doc/failures/xspice_trtol.rst).
-.option abstol=1e-10
-
 .control
 save v(clk) v(bit) i(vsupply) v(vdd) v(vcm) v(xdut.out)
 save i(vcmsource) i(vrefpsource) i(vrefnsource) v(vrefp) v(vrefn)
 save v(xdut.xmod.o1p) v(xdut.xmod.o1n) v(xdut.xmod.o2p) v(xdut.xmod.o2n)
 
 * 64 settling clocks and one period of the tone end at 562.0 us
-set xtrtol=7
 tran 20n 563u
 let finish = time[length(time) - 1]
 if finish < 562.9u

@@ -51,18 +51,10 @@ rhold2 e2 ref 1T
 
 xdut elec ref vcm vrefp vrefn clk test testp testn mrst_l bit vdd 0 channel
 
-* solver
-* XSPICE cuts trtol to 1 for the whole circuit once A devices are present, which doubles
-* the time points. We give it back its usual 7 and raise abstol to 100 pA. With abstol at
-* 1 pA, a step cut at a clock edge never recovered and the run stopped with "timestep too
-* small" (doc/failures/xspice_trtol.rst).
-.option abstol=1e-10
-
 .control
 save v(clk) v(sdo) v(frame)
 
 * The frame falls at 287.6 us and is read on the next falling clock edge.
-set xtrtol=7
 tran 20n 290u
 let finish = time[length(time) - 1]
 if finish < 289.9u

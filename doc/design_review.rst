@@ -189,8 +189,9 @@ finding stands on ``signoff/pending``.
      - A whole CI run took 97 minutes on 8 cores against an aim of 30 and a
        limit of 120.
      - high
-     - The channel decks give XSPICE's trtol back its usual 7 and set abstol
-       to 100 pA, which halves the time points a clock without the
-       "timestep too small" stops that every other loosening met
-       (``doc/failures/xspice_trtol.rst``).
-     - CI's recorded wall time and CPU table in ``doc/ci_time.rst``.
+     - Not fixed. Every looser solver setting of the channel decks that we
+       tried, including abstol of 100 pA with trtol 7, stopped some channel
+       run with "timestep too small" (``doc/failures/xspice_trtol.rst``), so
+       the decks keep gear at reltol 1e-4.
+     - CI's recorded wall time in ``doc/ci_time.rst``; listed on
+       ``signoff/pending``.

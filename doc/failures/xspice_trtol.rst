@@ -55,12 +55,23 @@ reading is that at such steps the capacitor currents carry more rounding
 noise than 1 pA, so a cut can never recover, and a looser step control only
 makes the first failed step more likely.
 
-Fix
----
-``test.sp`` and ``record.sp`` set abstol to 100 pA and give trtol back its
-usual 7. In the table that setting stopped none of the four runs, and a
-clock now takes about 475 time points instead of 884. The chains of the
-preamp carry 0.1 to 0.8 nA, but their nodes are held by the 120 pF input
-capacitors, so 100 pA of current tolerance for a few nanoseconds moves them
-by far less than a microvolt. ``doc/ci_time.rst`` compares the figures with
-those of the tighter setting and gives the run times.
+Attempted fix
+-------------
+We set abstol to 100 pA and gave trtol back its usual 7 in ``test.sp`` and
+``record.sp``, the last row of the table. In a whole ``signoff run
+signoff/channel.toml`` on that commit (d0efbbe) record at ss_cold stopped
+with "timestep too small ... cause unrecorded" at 247 us, so that setting is
+not safe either. A raised abstol makes the stops rarer but does not remove
+them.
+
+Status
+------
+``test.sp`` and ``record.sp`` are back at gear and reltol 1e-4 with XSPICE's
+trtol of 1, the setting with which every run of the last whole CI run
+passed. A test run takes about 24 minutes on an idle core (the test run at tt
+and vtest = 0.2 V of this setting took 857 time points a clock and read
+192 ones, density_err 0). Each run is deterministic for a given circuit and
+setting, but any change of a cell can move a stop to where a run now
+passes, so every circuit change needs a whole run. The cause inside ngspice
+and the PSP model has not been found. CI time stays listed on
+``signoff/pending``.
