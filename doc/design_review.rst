@@ -138,7 +138,9 @@ finding stands on ``signoff/pending``.
      - Not fixed yet. The attribution (``doc/failures/preamp_offset.rst``)
        shows that the input pair leads, because the loop's DC gain from an
        input-referred error to out is about 80, not 22. Resizing the chains
-       cannot bring it into the row.
+       cannot bring it into the row. A lag on the well of the lower inverting
+       chain elements brought the worst sample to 22.6 mV on a copy of the
+       cells but stopped the THD run (``doc/failures/preamp_offset_routes.rst``).
      - Own row ``preamp_offset`` (at most 35 mV on each of 20 samples at tt,
        derivation beside the row in ``signoff/channel.toml``). It is missed
        and listed on ``signoff/pending``.

@@ -59,16 +59,11 @@ shrink the two chain terms.
 
 Fix
 ---
-Not done yet. Routes worked by hand, none simulated:
-
-- Drive the inverting chain's gates from out through the divider instead of
-  returning the chain to x, so the chain runs between ninv and vbin and the
-  DC loop works through the chain's gate transconductance. A relative error
-  e of chain or gate current then reaches out as 22 n UT e (7.5 mV for 1%),
-  and the pair's offset as about 16 times its value. It needs a level shift
-  from x to the vpr level whose own error reaches out multiplied by 22.
-- Give the inverting chain a replica referred to x. Its current must match
-  the vbin replica's to about 0.2%, which a 15 nA sink cannot do.
-
-The gate-current feedback also makes the operating point hard for Newton
-(doc/failures/preamp_settled_start.rst).
+Not in the cells yet. The routes above, and a lower-impedance vbin, only
+trade the gain against f_low: the gain from an input error to out is
+G_self / (2 pi Cf f_low), where G_self, the input's own conductance to its
+chain, is at least Ig / UT. With the divider returned to an ideal copy of
+vbin every sample moved by 0.6 mV or less, so the second effect above is not
+vbin's. ``preamp_offset_routes.rst`` gives the routes that were measured,
+among them a lag on the well of the lower inverting chain elements that met
+the row on a copy of the cells but stopped the THD run.
