@@ -409,3 +409,19 @@ wall clock and 67 CPU minutes.
 Each run counted 192 ones in 256 clocks, which is exactly the ideal density
 of 0.75 at vtest = 0.2 V. The other seven crossings, and vtest = -0.2 and 0 V,
 were not run.
+
+Second run on a changed OTA
+---------------------------
+
+``make crossings CROSSINGS_JOBS=2`` was run again on a copy of the design
+that carries the settled start of the preamp decks (now on main) and the
+common-mode fix of ``doc/failures/integrator_cm_offset.rst`` (not yet in
+``cells/ota.spice``). int1_loop then gave its margins at all ten corners
+(82.2 to 87.0 deg differential, 94.4 to 120.0 deg common mode), with the
+output common mode within 6.5 mV of vcm. The settled start gave preamp
+figures within the limits at ff_cold, ss_cold_high and sf_cold_high. Two
+preamp runs stopped with "timestep too small" at node vcm inside the
+settling transient of ``benches/preamp_nodeset.inc``: preamp_ac at
+fs_cold_high (at 32 us, in the supply ramp) and preamp_loop at ss_cold_bcs
+(at 228 us). Those two stay on ``signoff/pending`` with the common-mode
+finding.
