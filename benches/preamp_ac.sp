@@ -1,13 +1,12 @@
 preamp gain and bandwidth, electrode to out
 
-* supplies and references, ramped from zero for the settling transient
-vsup vdd 0 dc {vdd} pwl(0 0 100u {vdd})
-vcmsrc vcmsrc 0 dc {vcm} pwl(0 0 100u {vcm})
+* supplies and references
+vsup vdd 0 {vdd}
+vcmsrc vcmsrc 0 {vcm}
 rcm vcmsrc vcm 100
-ccm vcm 0 100n
-vrefp vrefp 0 dc {vcm+vref/2} pwl(0 0 100u {vcm+vref/2})
-vrefn vrefn 0 dc {vcm-vref/2} pwl(0 0 100u {vcm-vref/2})
-vsum sum 0 dc 0.6 pwl(0 0 100u 0.6)
+vrefp vrefp 0 {vcm+vref/2}
+vrefn vrefn 0 {vcm-vref/2}
+vsum sum 0 0.6
 
 * electrode model, with 1 TOhm across each Ce for a DC path
 vel elsrc 0 dc 0 ac 1
@@ -21,8 +20,9 @@ rhref e2 refp 1T
 
 xdut elec refp out out vcm ib1 ib2 vdd 0 preamp_core
 
-* The inputs reach their bias only through the gigaohm chains. The include settles them
-* in a transient from zero and starts the .op from the settled levels.
+* The inputs reach their bias only through the gigaohm chains, so the operating point
+* starts near the answer and the pivot limits are lowered for the kit resistor's
+* internal nodes, which carry almost no current.
 .include $ROOT/benches/preamp_nodeset.inc
 
 
@@ -36,13 +36,6 @@ xsmp sp sum vcm vrefp vrefn 0 vdd vdd 0 vdd 0 0 vdd vdd 0 sampler
 
 .control
 op
-
-* output offset, printed ahead of the check so that every mismatch sample gives one
-let out_shift_mv = (v(out) - v(vcm))*1e3
-let out_offset_mv = abs(out_shift_mv)
-echo "out_shift_mv = $&out_shift_mv"
-echo "out_offset_mv = $&out_offset_mv"
-
 let out_err = abs(v(out) - 0.6)
 if out_err > 0.05
   echo "no figures: out sits at $&v(out) V, the operating point is off"

@@ -141,21 +141,19 @@ finding stands on ``signoff/pending``.
        cannot bring it into the row. A lag on the well of the lower inverting
        chain elements brought the worst sample to 22.6 mV on a copy of the
        cells but stopped the THD run (``doc/failures/preamp_offset_routes.rst``).
-     - Own row ``preamp_offset`` (at most 35 mV on each of 20 samples at tt,
-       derivation beside the row in ``signoff/channel.toml``). It is missed
-       and listed on ``signoff/pending``.
+     - An own row (at most 35 mV on each of 20 samples at tt) was written
+       and read 65.8 mV, but it needs the settled start of R13 and was taken
+       out with it. Listed on ``signoff/pending`` (preamp-offset).
    * - R13
      - The preamp decks reached their operating point only from nodesets
        kept per corner, which a mismatch sample or an extracted netlist can
        invalidate.
      - high
-     - preamp_ac, preamp_noise and preamp_loop settle their own start with
-       a ramp and a 1 s transient, then hand the levels to ``.nodeset``
-       (``doc/failures/preamp_settled_start.rst``). preamp_thd, record and
-       test still start from levels kept per corner.
-     - All 20 samples of ``preamp_offset`` reach their operating point. The
-       clocked decks and the extracted core are listed on
-       ``signoff/pending``.
+     - Not fixed. A settled start (ramp, 1 s transient, levels handed to
+       ``.nodeset``) reached all 20 samples, but stopped the planted fault's
+       run at ss_cold and was taken out again
+       (``doc/failures/preamp_settled_start.rst``).
+     - Listed on ``signoff/pending`` (preamp-start-clocked).
    * - R14
      - Input noise at ff_hot is 4.97 uVrms against 4.
      - high

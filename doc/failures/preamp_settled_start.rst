@@ -57,3 +57,13 @@ The settled start still names the nets, inside xbias and xota too, so the
 extracted core needs those nets labelled or a new list. The clocked decks
 (preamp_thd, record, test) still start from ``benches/preamp_ic.inc`` and
 ``benches/channel_ic.inc``, whose levels are kept per corner.
+
+Taken out again
+---------------
+In the whole CI run of e883b97 the planted fault (three feedback capacitor
+units left out) ran preamp_ac at ss_cold with this start, and its settling
+transient stopped with "timestep too small" at vcm at 41 us, so the fault
+was not caught and the run failed. The preamp decks and
+``scripts/nodeset.tcl`` are back at the levels kept per corner, and the row
+preamp_offset, which needs every sample to reach its operating point, was
+taken out with them. Both stand on ``signoff/pending``.
