@@ -19,8 +19,8 @@ xmr2 gaten vss loadgate vdd sg13_lv_pmos w=0.15u l=4u ad=0.05p as=0.05p pd=0.9u 
 * output stage
 xm5 drivep gatep vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5 ad=7.5p as=7.5p pd=28u ps=28u ; 2.5x the load, 12.5 uA
 xm7 driven gaten vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5 ad=7.5p as=7.5p pd=28u ps=28u ; 2.5x the load, 12.5 uA
-xm6 drivep cmfb vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=4.8p as=4.8p pd=18.4u ps=18.4u ; 2x the ib diode, so cmfb sits near ib despite the higher Vds
-xm8 driven cmfb vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=4.8p as=4.8p pd=18.4u ps=18.4u ; 2x the ib diode, so cmfb sits near ib despite the higher Vds
+xm6 drivep cmfb vss vss sg13_lv_nmos w=17u l=1u ng=4 ad=5.1p as=5.1p pd=19.4u ps=19.4u ; a little over 2x the ib diode, which centres the output common mode on vcm over the corners
+xm8 driven cmfb vss vss sg13_lv_nmos w=17u l=1u ng=4 ad=5.1p as=5.1p pd=19.4u ps=19.4u ; matches xm6
 
 * output resistors
 * The load, the CMFB sense and the feedback network hang on the far side of these, so both
@@ -39,22 +39,22 @@ xcsp cmfb outp cap_cmim w=8.2u l=8.2u ; 100 fF, twice the gate load of cmfb
 xcsn cmfb outn cap_cmim w=8.2u l=8.2u ; 100 fF, twice the gate load of cmfb
 
 * CMFB refresh capacitors, charged to vcm and ib in p1, across the sense caps in p2
-xcrp topp botp cap_cmim w=5.8u l=5.8u ; 50 fF, half the sense cap
-xcrn topn botn cap_cmim w=5.8u l=5.8u ; 50 fF, half the sense cap
+xcrp topp botp cap_cmim w=8.2u l=8.2u ; 100 fF, the sense cap, so switch charge moves the common mode little
+xcrn topn botn cap_cmim w=8.2u l=8.2u ; matches xcrp
 
 xs1n botp p1 vcm vss sg13_lv_nmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; L for threshold at vcm
 xs1p botp p1b vcm vdd sg13_lv_pmos w=1u l=0.2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; small cap, small switch
 xs2n botn p1 vcm vss sg13_lv_nmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; L for threshold at vcm
 xs2p botn p1b vcm vdd sg13_lv_pmos w=1u l=0.2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; small cap, small switch
-xs3 topp p1 ib vss sg13_lv_nmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; ib near 0.35 V, NMOS alone is enough
-xs4 topn p1 ib vss sg13_lv_nmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; ib near 0.35 V, NMOS alone is enough
+xs3 topp p1 ib vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; minimum size for little charge, ib near 0.35 V keeps full drive
+xs4 topn p1 ib vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; matches xs3
 
 xs5n botp p2 outp vss sg13_lv_nmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; output swings 0.3 to 0.9 V, so a TG
 xs5p botp p2b outp vdd sg13_lv_pmos w=1u l=0.2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; output swings 0.3 to 0.9 V, so a TG
 xs6n botn p2 outn vss sg13_lv_nmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; output swings 0.3 to 0.9 V, so a TG
 xs6p botn p2b outn vdd sg13_lv_pmos w=1u l=0.2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; output swings 0.3 to 0.9 V, so a TG
-xs7 topp p2 cmfb vss sg13_lv_nmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; cmfb near 0.35 V
-xs8 topn p2 cmfb vss sg13_lv_nmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; cmfb near 0.35 V
+xs7 topp p2 cmfb vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; minimum size, cmfb near 0.35 V
+xs8 topn p2 cmfb vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; matches xs7
 
 * wire loads
 xcw1 gatep vss cparasitic c=5f

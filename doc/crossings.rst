@@ -414,14 +414,24 @@ Second run on a changed OTA
 ---------------------------
 
 ``make crossings CROSSINGS_JOBS=2`` was run again on a copy of the design
-that carries the settled start of the preamp decks (now on main) and the
-common-mode fix of ``doc/failures/integrator_cm_offset.rst`` (not yet in
-``cells/ota.spice``). int1_loop then gave its margins at all ten corners
+that carried the settled start of the preamp decks (since taken out again,
+``doc/failures/preamp_settled_start.rst``) and the common-mode fix of
+``doc/failures/integrator_cm_offset.rst``. int1_loop then gave its margins at all ten corners
 (82.2 to 87.0 deg differential, 94.4 to 120.0 deg common mode), with the
 output common mode within 6.5 mV of vcm. The settled start gave preamp
 figures within the limits at ff_cold, ss_cold_high and sf_cold_high. Two
 preamp runs stopped with "timestep too small" at node vcm inside the
 settling transient of ``benches/preamp_nodeset.inc``: preamp_ac at
 fs_cold_high (at 32 us, in the supply ramp) and preamp_loop at ss_cold_bcs
-(at 228 us). Those two stay on ``signoff/pending`` with the common-mode
-finding.
+(at 228 us). Those two stops belong to the settled start and went with it.
+
+Common-mode fix in the cell
+---------------------------
+
+The common-mode fix is now in ``cells/ota.spice``. ``signoff sim
+sweeps/crossings.toml int1_loop --corner ss_cold_high,sf_cold_high`` on it
+gave an output common-mode error of -3.9 and 3.8 mV, a differential margin
+of 87.0 and 85.3 deg and a common-mode margin of 118.8 and 120.0 deg. At the
+three locked corners int1_loop and int2_loop read the figures of the copy
+exactly (``doc/failures/integrator_cm_offset.rst``). The other eight
+crossings were not rerun on the cell.

@@ -31,7 +31,7 @@ proc result {name ok detail} {
 # first, so a case sees only those it names.
 proc run_script {script folder arguments environment} {
     global root
-    set command [list env -u SIGNOFF_VDD -u SIGNOFF_VTEST -u SIGNOFF_VREF SIGNOFF_DIR=$folder]
+    set command [list env -u SIGNOFF_VDD -u SIGNOFF_VTEST -u SIGNOFF_VREF -u SIGNOFF_HEADER -u SIGNOFF_NETLIST SIGNOFF_DIR=$folder]
     foreach {name value} $environment {
         lappend command $name=$value
     }
@@ -265,6 +265,69 @@ set plain [measure::thd_db $values 4 5]
 set removed [measure::thd_db [measure::remove_drift $values 4 5 4] 4 5]
 expect_value thd_periodic_plain $plain -60.1 -59.9
 expect_value thd_periodic_unchanged [expr {abs($removed - $plain)}] 0.0 0.1
+
+# Channel transient runner
+# A stand-in for ngspice answers each case; the runner must take the fast
+# run's figures, fall back to the header's setting only on a stop, and
+# fail on everything else.
+proc runner_case {name stub_case arguments expect_status present absent} {
+    global root
+    set folder [case_folder $name]
+    foreach file {header.spice cells.spice} {
+        set handle [open [file join $folder $file] w]
+        puts $handle "* $file"
+        close $handle
+    }
+    set environment [list SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_NETLIST [file join $folder cells.spice] STUB_CASE $stub_case]
+    if {$name eq "runner_missing_header"} {
+        set environment [lreplace $environment 0 1 SIGNOFF_HEADER ""]
+    }
+    lassign [run_script channel_tran.tcl $folder $arguments $environment] status output
+    set ok [expr {$status == $expect_status}]
+    foreach pair $present {
+        lassign $pair figure_name value
+        if {[figure $output $figure_name] ne $value} {
+            set ok 0
+        }
+    }
+    foreach figure_name $absent {
+        if {[figure $output $figure_name] ne ""} {
+            set ok 0
+        }
+    }
+    result $name $ok "status $status: $output"
+}
+set runner_args {-deck tests/cases/stub_deck.sp -fast "method=gear reltol=1e-3" -ngspice tests/cases/stub_ngspice.sh -post tests/cases/stub_post.tcl}
+runner_case runner_fast ok $runner_args 0 {{fast_figure 1} {post_figure 4}} {tight_figure measured}
+runner_case runner_stop_retry stop $runner_args 0 {{tight_figure 2} {post_figure 4}} {fast_figure}
+runner_case runner_stop_both stopboth $runner_args 1 {} {fast_figure tight_figure post_figure}
+runner_case runner_error error $runner_args 1 {} {fast_figure tight_figure post_figure}
+runner_case runner_error_exit_zero quiet $runner_args 1 {} {fast_figure tight_figure post_figure}
+runner_case runner_post_fails norecord $runner_args 1 {} {post_figure}
+runner_case runner_logic_missing nologic $runner_args 1 {} {fast_figure tight_figure post_figure}
+runner_case runner_missing_header ok $runner_args 1 {} {fast_figure tight_figure}
+runner_case runner_missing_deck ok {-deck tests/cases/no_deck.sp -fast "reltol=1e-3" -ngspice tests/cases/stub_ngspice.sh} 1 {} {fast_figure tight_figure}
+runner_case runner_bad_setting ok {-deck tests/cases/stub_deck.sp -fast "reltol=1e-3\n.include x" -ngspice tests/cases/stub_ngspice.sh} 1 {} {fast_figure tight_figure}
+runner_case runner_unknown_option ok {-deck tests/cases/stub_deck.sp -fast "reltol=1e-3" -speed high -ngspice tests/cases/stub_ngspice.sh} 1 {} {fast_figure tight_figure}
+proc runner_tight_only {} {
+    # a stop leaves both decks, the fast one with its setting and the
+    # included file's $ROOT resolved
+    set folder [file join $::scratch runner_stop_retry]
+    set fast [file join $folder fast.sp]
+    set tight [file join $folder tight.sp]
+    set ok [expr {[file exists $fast] && [file exists $tight]}]
+    if {$ok} {
+        set handle [open $fast r]; set text [read $handle]; close $handle
+        set ok [regexp -line {^\.option method=gear reltol=1e-3$} $text]
+        set ok [expr {$ok && [string first "sim_args=\[\"$::root/build/rtl/prodtest\"\]" $text] >= 0}]
+        set ok [expr {$ok && [string first {$ROOT} $text] < 0}]
+        set handle [open $tight r]; set text [read $handle]; close $handle
+        set ok [expr {$ok && ![regexp -line {^\.option method=gear reltol=1e-3$} $text]}]
+    }
+    result runner_decks $ok "fast.sp and tight.sp in $folder"
+}
+runner_tight_only
 
 puts ""
 if {[llength $missed]} {

@@ -46,32 +46,39 @@ inside the comparator) stopped it.
 
 Cause
 -----
-Once a step fails to converge at a clock edge, ngspice cuts it by 8 and
-tries again. Without XSPICE the log names the node that did not converge,
-and it is always the first node in the list (vdd, or clk when vdd is an
-ideal source), so the failure is not at one device. With abstol at its
-default of 1 pA every further cut fails as well, down to 2.5e-20 s. Our
-reading is that at such steps the capacitor currents carry more rounding
-noise than 1 pA, so a cut can never recover, and a looser step control only
-makes the first failed step more likely.
+The stop is a NaN. We reran the test deck at ss_cold and vtest = 0.2 V with
+``xtrtol 7``, which stops at 10.79 us within a minute. With ``set ngdebug``
+ngspice reports "non-convergence, node clk is nan" on every retry after the
+first failed step, so the whole solution is NaN from then on. Under gdb, with
+floating-point traps enabled for invalid operations, the first NaN comes from
+the PSP model itself (``eval_0`` of psp103.osdi calling ``log(-1.2249)``),
+evaluated for the PMOS xsp2 of testmux in the Newton iteration of the step
+that fails. ngspice retries a failed step from the last Newton iterate rather
+than from the last accepted point, and the OSDI devices evaluate at that
+iterate, so once it holds a NaN every further cut fails down to 2.5e-20 s.
+That is why the failures are deterministic, why the log names the first node
+in the list, and why no tolerance fixes them. In the runs that we read, the
+step before each stop was 0.5 to 1 ns long and led into a fast edge: the
+comparator's regeneration after a slow evaluation (the 10.79 us stop), and
+the clock generator's squaring inverter g2 after the slow delay-line ramp
+(record at ss_cold, 23.5 us). The tight setting keeps the steps near those
+edges short enough.
 
-Attempted fix
--------------
-We set abstol to 100 pA and gave trtol back its usual 7 in ``test.sp`` and
-``record.sp``, the last row of the table. In a whole ``signoff run
-signoff/channel.toml`` on that commit (d0efbbe) record at ss_cold stopped
-with "timestep too small ... cause unrecorded" at 247 us, so that setting is
-not safe either. A raised abstol makes the stops rarer but does not remove
-them.
+Every loose setting that we ran on whole decks stopped most runs. Gear at
+reltol 2e-3 with ``xtrtol 7`` and chgtol 1e-16 stopped all 6 test and record
+runs that ended (one more was ended by hand), and gear at reltol 1e-3 with
+abstol 1 nA and chgtol 3e-14 stopped all 4, each between 23 us and 250 us.
+An earlier attempt, abstol 100 pA with trtol 7 at reltol 1e-4, passed four
+80 us starts but stopped record at ss_cold at 247 us in the whole run of
+commit d0efbbe.
 
-Status
-------
-``test.sp`` and ``record.sp`` are back at gear and reltol 1e-4 with XSPICE's
-trtol of 1, the setting with which every run of the last whole CI run
-passed. A test run takes about 24 minutes on an idle core (the test run at tt
-and vtest = 0.2 V of this setting took 857 time points a clock and read
-192 ones, density_err 0). Each run is deterministic for a given circuit and
-setting, but any change of a cell can move a stop to where a run now
-passes, so every circuit change needs a whole run. The cause inside ngspice
-and the PSP model has not been found. CI time stays listed on
-``signoff/pending``.
+Fix
+---
+``test`` and ``record`` run through ``scripts/channel_tran.tcl`` as command
+benches. The deck runs at gear, reltol 1e-4 with ``xtrtol 7`` (about half
+the time points of the tight setting). If ngspice stops that run, the same
+deck runs again at the header's setting, gear at reltol 1e-4 with XSPICE's
+trtol of 1, with which every run of the last two whole CI runs passed, and
+that run makes the figures. The output of each run names the setting that
+made its figures, and both logs stay in the run's folder.
+``doc/ci_time.rst`` compares the figures of the two settings.
