@@ -189,9 +189,11 @@ finding stands on ``signoff/pending``.
      - A whole CI run took 97 minutes on 8 cores against an aim of 30 and a
        limit of 120.
      - high
-     - Not fixed. Every looser solver setting of the channel decks that we
-       tried, including abstol of 100 pA with trtol 7, stopped some channel
-       run with "timestep too small" (``doc/failures/xspice_trtol.rst``), so
-       the decks keep gear at reltol 1e-4.
+     - Partly fixed. The stops of the looser settings are a NaN from the
+       PSP model at a Newton iterate, which ngspice cannot leave
+       (``doc/failures/xspice_trtol.rst``). test and record run at
+       ``xtrtol 7`` (about half the time points) and repeat at the tight
+       setting only after a stop (``scripts/channel_tran.tcl``). Still
+       over the 45-minute bound.
      - CI's recorded wall time in ``doc/ci_time.rst``; listed on
        ``signoff/pending``.

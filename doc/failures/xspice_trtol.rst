@@ -81,4 +81,16 @@ deck runs again at the header's setting, gear at reltol 1e-4 with XSPICE's
 trtol of 1, with which every run of the last two whole CI runs passed, and
 that run makes the figures. The output of each run names the setting that
 made its figures, and both logs stay in the run's folder.
-``doc/ci_time.rst`` compares the figures of the two settings.
+
+The first cut of the script resolved ``$ROOT`` only in the deck's own lines,
+so d_cosim was handed ``$ROOT/build/rtl/prodtest`` from
+``benches/prodtest_cosim.inc``. It only warns about that ("Unable to open
+input file", "mismatched XSPICE/co-simulator input counts") and runs on with
+the logic idle, and the test run then failed in ``scripts/density.tcl``
+because the frame never rose. The script now reads the files that a deck
+includes from ``$ROOT`` in place, and fails on either warning.
+``doc/ci_time.rst`` compares the figures of the two settings. In the
+whole CI run of commit 9b586e3 two of the 19 test runs stopped at the fast
+setting (ss_cold at vtest = -0.2 V at 9.0 us, and mismatch sample 2 at
+-0.2 V at 0.39 us, the stop met before) and repeated at the tight one; no
+record run stopped.

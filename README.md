@@ -25,40 +25,40 @@ hand-written SPICE subcircuit on the kit's devices.
 ## Results
 
 All figures below come from one whole CI run (`.ci/run` on a clean clone of
-commit e883b97, with `../shared` beside it), on the schematic with junction
-areas and estimated wire loads; nothing is drawn or extracted yet. The
-channel is not signed off: `signoff/pending` lists every row that is not met,
-and the run ended `SIGNOFF FAIL` only because the planted fault's
-preamp_ac at ss_cold stopped with "timestep too small" under the preamp
-decks' settled start, which has since been taken out again. preamp_settling is a row of the project's own.
+commit 9b586e3, with `../shared` beside it), on the schematic with junction
+areas and estimated wire loads. Nothing is drawn or extracted yet. The run
+ended `SIGNOFF OPEN`: everything that failed is on `signoff/pending`, and
+the channel is not signed off. preamp_settling is a row of the project's
+own.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | preamp_gain (dB) | 45 to 47 | 45.99 | 45.87 | 45.84 | met |
 | preamp_bandwidth (kHz) | at least 8 | 14.0 | 11.0 | 18.1 | met |
-| preamp_highpass (Hz) | at most 100 | 16.8 | 4.9 | 33.6 | met |
+| preamp_highpass (Hz) | at most 100 | 16.7 | 4.9 | 33.6 | met |
 | preamp_noise (uVrms) | at most 4 | 3.80 | 3.12 | 4.97 | missed at ff_hot |
 | preamp_thd (dB) | at most -60 | -67.9 | -71.7 | -74.4 | met |
 | preamp_phase_margin (deg) | at least 55 | 95.5 | 94.9 | 97.8 | met |
-| channel_power (uW) | at most 220, tt | 157.5 | | | met |
+| channel_power (uW) | at most 220, tt | 157.6 | | | met |
 | record_typical (tone_corr) | at least 0.9, tt | 0.9998 | | | met |
 | record_corners (tone_corr) | at least 0.9 | 0.9998 | 0.9983 | 0.9994 | met |
-| int1_loop_margin (deg) | at least 60 | 85.0 | 87.7 | 82.9 | met |
-| int1_cm_loop_margin (deg) | at least 45 | 112.7 | 99.2 | 112.4 | met |
-| int2_loop_margin (deg) | at least 60 | 83.8 | 86.7 | 82.1 | met |
-| int2_cm_loop_margin (deg) | at least 45 | 112.6 | 100.3 | 112.5 | met |
-| bias_startup (us, worst of ramp_us 0, 1, 1000) | at most 20 | 0.84 | 0.97 | 0.60 | met |
+| int1_loop_margin (deg) | at least 60 | 84.6 | 87.6 | 82.1 | met |
+| int1_cm_loop_margin (deg) | at least 45 | 114.5 | 100.6 | 114.3 | met |
+| int2_loop_margin (deg) | at least 60 | 83.0 | 86.2 | 81.1 | met |
+| int2_cm_loop_margin (deg) | at least 45 | 114.6 | 101.8 | 114.9 | met |
+| bias_startup (us, worst of ramp_us 0, 1, 1000) | at most 20 | 0.84 | 0.97 | 0.59 | met |
 | test_density (density_err, vtest -0.2, 0, 0.2) | at most 0.02 | 0 | 0 | 0 | met |
 | test_density_mismatch (5 samples, vtest -0.2, 0.2) | at most 0.02 | at most 0.0039 | | | met |
-| preamp_settling (ms, own row) | at most 1000 | 196 | 574 | 82 | met (run of 7dc786c) |
+| preamp_settling (ms, own row) | at most 1000 | 196 | 574 | 82 | met |
 | model_sndr, model_counts, logic and flow rows | | | | | not built yet |
 
-The THD figure now comes from a record whose slow drift is fitted and
-removed before the FFT (`doc/failures/thd_drift.rst`). The planted fault
-(three of the six feedback capacitor units left out) was caught by
-preamp_gain. The whole run took 113 minutes on 8 cores, over the 45
-minutes that a run must stay within (`doc/ci_time.rst`). The crossings of
-the specification's ranges are in `doc/crossings.rst`.
+The planted fault (three of the six feedback capacitor units left out) was
+caught by preamp_gain. The whole run took 90 minutes on 8 cores, over the
+45 minutes that a run must stay within (`doc/ci_time.rst`). test and record
+run at a faster solver setting and repeat at the tight one after a
+"timestep too small" stop, which two of the 19 test runs did in that run
+(`doc/failures/xspice_trtol.rst`). The crossings of the specification's
+ranges are in `doc/crossings.rst`.
 
 ## Design notes
 
@@ -122,8 +122,8 @@ every configuration in `signoff/` and prints the pending list.
 | `cells/` | one subcircuit a file: preamp_core, preamp_ota, bias, ota, sampler, integ1, integ2, comparator, clockgen, testmux, modulator, channel |
 | `benches/` | ngspice decks, one per bench of `signoff/channel.toml` |
 | `rtl/` | prodtest, the production-test logic |
-| `scripts/` | Tcl measurements that the benches run after ngspice (tone_corr, density_err, thd_db) and generators |
-| `tests/` | tests of the measurement scripts (`tests/cases/` holds our own inputs) |
+| `scripts/` | Tcl measurements that the benches run after ngspice (tone_corr, density_err, thd_db), the runner of the whole-channel transients (`channel_tran.tcl`) and generators |
+| `tests/` | tests of the measurement scripts and of the transient runner (`tests/cases/` holds our own inputs and a stand-in for ngspice) |
 | `signoff/` | the configuration, its locked limits and the pending list |
 | `sweeps/` | configurations outside CI (the crossing corners) |
 | `doc/` | the design review table, design notes and one note per design failure |
