@@ -53,9 +53,10 @@ first failed step, so the whole solution is NaN from then on. Under gdb, with
 floating-point traps enabled for invalid operations, the first NaN comes from
 the PSP model itself (``eval_0`` of psp103.osdi calling ``log(-1.2249)``),
 evaluated for the PMOS xsp2 of testmux in the Newton iteration of the step
-that fails. ngspice retries a failed step from the last Newton iterate rather
-than from the last accepted point, and the OSDI devices evaluate at that
-iterate, so once it holds a NaN every further cut fails down to 2.5e-20 s.
+that fails. In the ngspice source that we read, a failed step is retried
+from the last Newton iterate rather than from the last accepted point, and
+the OSDI devices evaluate at that iterate, so once it holds a NaN every
+further cut fails down to 2.5e-20 s.
 That is why the failures are deterministic, why the log names the first node
 in the list, and why no tolerance fixes them. In the runs that we read, the
 step before each stop was 0.5 to 1 ns long and led into a fast edge: the
@@ -75,12 +76,17 @@ commit d0efbbe.
 Fix
 ---
 ``test`` and ``record`` run through ``scripts/channel_tran.tcl`` as command
-benches. The deck runs at gear, reltol 1e-4 with ``xtrtol 7`` (about half
-the time points of the tight setting). If ngspice stops that run, the same
-deck runs again at the header's setting, gear at reltol 1e-4 with XSPICE's
-trtol of 1, with which every run of the last two whole CI runs passed, and
-that run makes the figures. The output of each run names the setting that
-made its figures, and both logs stay in the run's folder.
+benches. The deck runs at gear, reltol 1e-4 with ``xtrtol 7``, which takes
+about half the time points and two thirds of the time of the tight setting.
+If ngspice stops that run, the same deck runs again at the header's setting,
+gear at reltol 1e-4 with XSPICE's trtol of 1, with which every run of the
+last two whole CI runs passed, and that run makes the figures. The output of
+each run names the setting that made its figures, and both logs stay in the
+run's folder. ``doc/ci_time.rst`` compares the figures of the two settings.
+In the whole CI run of commit 9b586e3 two of the 19 test runs stopped at the
+fast setting (ss_cold at vtest = -0.2 V at 9.0 us, and mismatch sample 2 at
+-0.2 V at 0.39 us, the stop met before) and repeated at the tight one; no
+record run stopped.
 
 The first cut of the script resolved ``$ROOT`` only in the deck's own lines,
 so d_cosim was handed ``$ROOT/build/rtl/prodtest`` from
@@ -89,8 +95,3 @@ input file", "mismatched XSPICE/co-simulator input counts") and runs on with
 the logic idle, and the test run then failed in ``scripts/density.tcl``
 because the frame never rose. The script now reads the files that a deck
 includes from ``$ROOT`` in place, and fails on either warning.
-``doc/ci_time.rst`` compares the figures of the two settings. In the
-whole CI run of commit 9b586e3 two of the 19 test runs stopped at the fast
-setting (ss_cold at vtest = -0.2 V at 9.0 us, and mismatch sample 2 at
--0.2 V at 0.39 us, the stop met before) and repeated at the tight one; no
-record run stopped.
