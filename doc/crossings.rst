@@ -429,8 +429,8 @@ Common-mode fix in the cell
 ---------------------------
 
 The common-mode fix is now in ``cells/ota.spice``. ``signoff sim
-sweeps/crossings.toml int1_loop --corner ss_cold_high,sf_cold_high`` on it
-gave an output common-mode error of -3.9 and 3.8 mV, a differential margin
+sweeps/crossings.toml int1_loop --corner ss_cold_high,sf_cold_high`` on the
+cells of commit 9b586e3 gave an output common-mode error of -3.9 and 3.8 mV, a differential margin
 of 87.0 and 85.3 deg and a common-mode margin of 118.8 and 120.0 deg. At the
 three locked corners int1_loop and int2_loop read the figures of the copy
 exactly (``doc/failures/integrator_cm_offset.rst``). The other eight

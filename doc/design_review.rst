@@ -193,7 +193,8 @@ finding stands on ``signoff/pending``.
        PSP model at a Newton iterate, which ngspice cannot leave
        (``doc/failures/xspice_trtol.rst``). test and record run at
        ``xtrtol 7`` (about half the time points) and repeat at the tight
-       setting only after a stop (``scripts/channel_tran.tcl``). Still
-       over the 45-minute bound.
+       setting only after a stop (``scripts/channel_tran.tcl``). The
+       whole CI run of 9b586e3 took 90 minutes, still over the 45-minute
+       bound.
      - CI's recorded wall time in ``doc/ci_time.rst``; listed on
        ``signoff/pending``.

@@ -91,8 +91,9 @@ int1's three summing-node cases read -4.2, -0.5 and 2.5 mV at tt, -6.0,
 crossings`` on the copy gave int1_loop margins at all ten crossing corners,
 with the output common mode within 6.5 mV of vcm (int2 within 2.7 mV).
 
-The same ``signoff sim`` on the cell reads the same figures to the last
-digit shown. The whole-channel decks run on the changed OTA in CI from this
-change on. ``benches/record.sp``
+The same ``signoff sim`` on the cells of commit 9b586e3 reads the same
+figures to the last digit shown. The whole CI run of that commit ran test
+and record on the changed OTA (density_err at most 0.0039, tone_corr 0.9983
+to 0.9998, README). ``benches/record.sp``
 still starts cmfb at 0.27 V (int1) and 0.25 V (int2), which stays a start
 near the new levels.

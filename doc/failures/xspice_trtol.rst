@@ -46,8 +46,8 @@ inside the comparator) stopped it.
 
 Cause
 -----
-The stop is a NaN. We reran the test deck at ss_cold and vtest = 0.2 V with
-``xtrtol 7``, which stops at 10.79 us within a minute. With ``set ngdebug``
+The stop is a NaN. We reran the test deck of commit c11ec76 at ss_cold and
+vtest = 0.2 V with ``xtrtol 7``, which stops at 10.79 us within a minute. With ``set ngdebug``
 ngspice reports "non-convergence, node clk is nan" on every retry after the
 first failed step, so the whole solution is NaN from then on. Under gdb, with
 floating-point traps enabled for invalid operations, the first NaN comes from
@@ -65,7 +65,8 @@ the clock generator's squaring inverter g2 after the slow delay-line ramp
 (record at ss_cold, 23.5 us). The tight setting keeps the steps near those
 edges short enough.
 
-Every loose setting that we ran on whole decks stopped most runs. Gear at
+Every loose setting that we ran on the whole decks of commit c11ec76 stopped
+most runs. Gear at
 reltol 2e-3 with ``xtrtol 7`` and chgtol 1e-16 stopped all 6 test and record
 runs that ended (one more was ended by hand), and gear at reltol 1e-3 with
 abstol 1 nA and chgtol 3e-14 stopped all 4, each between 23 us and 250 us.
@@ -77,7 +78,8 @@ Fix
 ---
 ``test`` and ``record`` run through ``scripts/channel_tran.tcl`` as command
 benches. The deck runs at gear, reltol 1e-4 with ``xtrtol 7``, which takes
-about half the time points and two thirds of the time of the tight setting.
+about half the time points and two thirds of the time of the tight setting
+(the side-by-side run in ``doc/ci_time.rst``).
 If ngspice stops that run, the same deck runs again at the header's setting,
 gear at reltol 1e-4 with XSPICE's trtol of 1, with which every run of the
 last two whole CI runs passed, and that run makes the figures. The output of
