@@ -91,6 +91,11 @@ than 78. The critical path is the first round of record and preamp_thd
 runs; the last test run started 71 minutes in. The run before, of commit
 e883b97 at the tight setting throughout, took 113 minutes.
 
+A second whole run, on a clean clone of commit f4f5e32 (the same circuits,
+benches and configuration, with only documents changed), took 85 minutes
+(5089 s) on an otherwise idle machine and ended ``SIGNOFF OPEN`` with the
+same 16 of 24 rows met and the planted fault caught.
+
 The 45-minute bound is not met and stands on ``signoff/pending``
 (ci-time). The channel transients set it: each takes 450 to 480 time points
 a clock at the fast setting, and evaluation of the channel's 285 PSP devices
