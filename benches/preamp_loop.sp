@@ -1,12 +1,13 @@
 preamp loop gain, broken between out and fbk
 
-* supplies and references
-vsup vdd 0 {vdd}
-vcmsrc vcmsrc 0 {vcm}
+* supplies and references, ramped from zero for the settling transient
+vsup vdd 0 dc {vdd} pwl(0 0 100u {vdd})
+vcmsrc vcmsrc 0 dc {vcm} pwl(0 0 100u {vcm})
 rcm vcmsrc vcm 100
-vrefp vrefp 0 {vcm+vref/2}
-vrefn vrefn 0 {vcm-vref/2}
-vsum sum 0 0.6
+ccm vcm 0 100n
+vrefp vrefp 0 dc {vcm+vref/2} pwl(0 0 100u {vcm+vref/2})
+vrefn vrefn 0 dc {vcm-vref/2} pwl(0 0 100u {vcm-vref/2})
+vsum sum 0 dc 0.6 pwl(0 0 100u 0.6)
 
 * electrode model, with 1 TOhm across each Ce for a DC path
 vel elsrc 0 dc 0 
@@ -20,10 +21,9 @@ rhref e2 refp 1T
 
 xdut elec refp out fbk vcm ib1 ib2 vdd 0 preamp_core
 
-* The inputs reach their bias only through the gigaohm chains, so the operating point
-* starts near the answer and the pivot limits are lowered for the kit resistor's
-* internal nodes, which carry almost no current.
-.include $ROOT/benches/preamp_nodeset.inc
+* scripts/preamp_start.tcl starts the .op from this circuit's settled levels. The kit
+* resistor's internal nodes carry almost no current, so the pivot limits are lowered.
+.option pivtol=1e-20 pivrel=1e-8 itl1=20000 gminsteps=100
 
 
 * Voltage injection is enough here: fbk sees about 100 fF, out sees Cres, so the

@@ -39,9 +39,10 @@ rhold2 e2 ref 1T
 
 xdut elec ref out out vcm ib1 ib2 vdd 0 preamp_core
 
-* The clocked load keeps Newton from the chain operating point, so the preamp nodes are
-* held at the operating-point levels of the corner and released at t = 0.
-.include $ROOT/benches/preamp_ic.inc
+* The clocked load keeps Newton from the chain operating point, so scripts/preamp_start.tcl
+* holds the preamp nodes at their settled levels in preamp_ac's circuit and releases them
+* at t = 0.
+.option pivtol=1e-20 pivrel=1e-8
 
 
 * OTA reference diodes on the modulator bias outputs
@@ -64,7 +65,7 @@ rsumn sumsource sumn 100
 
 .control
 save v(clk) v(out)
-tran 5n 5.01m 0 50n
+tran 5n 2.51m 0 50n
 let cycles = length(time)
 if cycles < 10
   echo "preamp_thd: transient stopped early"

@@ -47,12 +47,11 @@ xdut elec ref vcm vrefp vrefn clk test testp testn mrst_l bit vdd 0 channel
 
 * start state
 * The run starts from the settled state at full supply. The preamp inputs settle through
-* the bias chains over tens of milliseconds, so every preamp node starts at its level in
-* the operating point of the corner (channel_ic.inc, from scripts/nodeset.tcl). The summing
-* and common-mode feedback nodes of both integrators touch only capacitors and gates in
-* the sampling phase, so they start at their tt levels and settle within the 64 clocks
-* that the decode drops.
-.include $ROOT/benches/channel_ic.inc
+* the bias chains over tens of milliseconds, so scripts/channel_tran.tcl holds every preamp
+* node at its settled level in preamp_ac's circuit. The summing and common-mode feedback
+* nodes of both integrators touch only capacitors and gates in the sampling phase, so they
+* start at their tt levels and settle within the 64 clocks that the decode drops.
+.option pivtol=1e-20 pivrel=1e-8
 .ic v(xdut.xmod.xint1.sump)=0.6 v(xdut.xmod.xint1.sumn)=0.6
 + v(xdut.xmod.xint2.sump)=0.6 v(xdut.xmod.xint2.sumn)=0.6
 + v(xdut.xmod.xint1.xamp.cmfb)=0.27 v(xdut.xmod.xint2.xamp.cmfb)=0.25

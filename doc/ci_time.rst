@@ -3,7 +3,9 @@ CI run time
 
 A whole ``.ci/run`` is dominated by the three whole-channel transients:
 test (19 runs of 290 us), record (3 runs of 563 us) and preamp_thd (3 runs
-of 5 ms). All the other benches together take a few CPU minutes.
+of 2.5 ms, 5 ms before the window change below). All the other benches together
+take a few CPU minutes, and the 60 mismatch runs of preamp_ac for the
+preamp_offset row about 20 more.
 
 Solver setting of the channel transients
 ----------------------------------------
@@ -45,6 +47,73 @@ time points (467 a clock), the tight one 25.1 minutes for 245650 (827 a
 clock), so the fast setting saves about a third of each run. That is less
 than its share of time points, so each of its points costs more; we did not
 count the Newton iterations.
+
+Where a channel run spends its time
+-----------------------------------
+We took the test deck at tt and vtest = 0.2 V as the whole CI run of
+f4f5e32 wrote it, changed only its option line, and ran its first 30 us.
+
+=====================================  ===========  ============
+Setting                                Time points  CPU seconds
+=====================================  ===========  ============
+gear, reltol 1e-4, xtrtol 7 (fast)     15270        129
+the same with KLU                      15270        130
+the same with tmax 100 ns              14554        126
+the same with vntol 10 uV              15222        129
+gear, reltol 1e-4, xtrtol 14           12314        113
+gear, reltol 1e-4, xtrtol 20           11030        89
+trap, reltol 1e-4, xtrtol 7            11370        105
+trap, reltol 1e-4, xtrtol 14           8260         72
+trap, reltol 2e-4, xtrtol 7            8305         69
+gear, reltol 2e-4, xtrtol 7            stopped at 3.0 us
+=====================================  ===========  ============
+
+At the fast setting each accepted point takes 5.35 Newton iterations, 28%
+of the points tried are rejected, and an iteration costs about 1.5 ms.
+``perf record`` over the first 8 us puts 78% of the run in the PSP model
+(``eval_0`` of psp103.osdi and the libm calls that it makes), and ngspice's
+own statistics put 7% in the matrix factorization. The points sit in
+bursts of 20 to 47 a nanosecond at each digital edge (the clock inverters,
+each delay-line squaring inverter, the phase buffers, the comparator's
+latch), about 185 after the rising clock edge and 220 after the falling
+one, out of 476 a clock.
+
+The cheaper settings stop whole runs. Trap at reltol 1e-4 and ``xtrtol 14``
+stopped all five whole test runs that we started (ss_cold at -0.2 V,
+ff_hot at 0.2 V, and mismatch samples 1, 2 and 3 at tt) between 3.0 us and
+114 us. Gear at ``xtrtol 20`` stopped two of the same five within 4 us, and
+the other three were ended by hand. itl4 does not help either: the ngspice
+source that we read raises the iteration limit of a time point to at least
+100, and itl4 of 3, 4, 5 and 7 gave the same 14546 iterations up to the same
+stop.
+
+So the fast setting stays. The 19 test runs take 16 to 22 minutes each, about
+340 CPU minutes, which alone need 43 minutes of 8 cores, and each record
+run takes 38 to 41 minutes. A whole run within 45 minutes needs a channel
+run about twice as cheap as now, which no setting that we tried gives
+without stops.
+
+THD record
+----------
+preamp_thd now simulates 2.51 ms and ``scripts/thd.tcl`` drops the first
+0.5 ms and analyses the next two periods, where it dropped 1 ms and analysed
+four of 5.01 ms. The drift fit takes the settling that remains. We compared
+the two windows on the same three runs (``signoff sim signoff/channel.toml
+preamp_thd`` at 185bf47, 5.01 ms each):
+
+==============================  ==========  ==========  ==========
+Window                          tt          ss_cold     ff_hot
+==============================  ==========  ==========  ==========
+drop 1 ms, 4 periods (before)   -67.87 dB   -71.69 dB   -74.36 dB
+drop 0.5 ms, 2 periods (now)    -67.80 dB   -71.63 dB   -74.21 dB
+drop 1 ms, 2 periods            -67.63 dB   -71.40 dB   -74.32 dB
+drop 0.25 ms, 2 periods         -67.80 dB   -71.56 dB   -74.21 dB
+drop 0.5 ms, 4 periods          -67.85 dB   -71.66 dB   -74.31 dB
+==============================  ==========  ==========  ==========
+
+The new window reads within 0.15 dB of the old one at every corner. One
+period alone reads -55 dB at ss_cold, because the fit's fourth-degree drift
+then takes part of the tone.
 
 Latest whole run
 ----------------

@@ -345,8 +345,28 @@ reading. Neither is part of the table above.
   ss_cold column. The gain was 45.9 to 46.1 dB, the bandwidth 11.9 to
   17.9 kHz and the high-pass corner 5.1 to 34.4 Hz, all within their limits.
 
-The preamp rows at these four corners stay without a figure until the benches
-can start there, for example from nodeset columns taken at these corners.
+The preamp rows at these four corners stayed without a figure until the
+benches could start there. Since the preamp decks start from a settling
+transient of their own (``doc/failures/preamp_settled_start.rst``), both
+benches print figures at all four corners, from ``signoff sim
+sweeps/crossings.toml preamp_ac preamp_loop --corner
+ff_cold,ss_cold_high,sf_cold_high,fs_cold_high`` on the working tree after
+185bf47:
+
+====================  =======  ============  ============  ============
+Figure                ff_cold  ss_cold_high  sf_cold_high  fs_cold_high
+====================  =======  ============  ============  ============
+gain_db               46.08    45.89         45.98         46.01
+f_high_khz            17.9     11.9          14.6          14.4
+f_low_hz              34.4     5.1           20.3          14.2
+pm_deg                96.3     95.2          95.8          95.7
+out - vcm (mV)        -1.1     6.0           3.5           1.5
+====================  =======  ============  ============  ============
+
+Every figure meets its row. Over 20 mismatch samples at each of these
+corners out sat up to 82.8, 74.6, 84.9 and 50.6 mV from vcm, which is the
+offset of ``doc/failures/preamp_offset.rst``. The samples beyond the deck's
+50 mV check printed no AC figures.
 
 First integrator at ss_cold_high and sf_cold_high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 array set option [measure::options $argv {
-    tone 1000 clock 1.024e6 drop 1 periods 4 order 5 degree 4 lead 5e-9
+    tone 1000 clock 1.024e6 drop 0.5 periods 2 order 5 degree 4 lead 5e-9
 }]
 
 set path [measure::run_file thd.txt]

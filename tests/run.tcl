@@ -173,12 +173,12 @@ set settling 0.0
 set drift 0.0
 set drift_time 1.0
 set slope 0.0
-# The settling term is a ramp that ends exactly at 1 ms, inside the dropped period.
+# The settling term is a ramp that ends exactly at 0.5 ms, inside the dropped half period.
 # The drift term decays from t = 0 and runs on through the whole record.
 proc preamp_out {t} {
     global pi harmonic2 harmonic3 harmonic6 harmonic7 settling drift drift_time slope
     set w [expr {2.0 * $pi * 1000.0 * $t}]
-    set start [expr {$t < 1e-3 ? $settling * (1.0 - $t / 1e-3) : 0.0}]
+    set start [expr {$t < 0.5e-3 ? $settling * (1.0 - $t / 0.5e-3) : 0.0}]
     set level [expr {0.6 + $start + $drift * exp(-$t / $drift_time) + $slope * $t}]
     set tone [expr {0.2 * sin($w) + 0.2 * $harmonic2 * sin(2.0 * $w) + 0.2 * $harmonic3 * sin(3.0 * $w + 0.3)}]
     set high [expr {0.2 * $harmonic6 * sin(6.0 * $w + 1.0) + 0.2 * $harmonic7 * sin(7.0 * $w + 2.0)}]
@@ -211,7 +211,7 @@ expect_figure thd_third thd.tcl {thd_record 0.0 0.001 5200} {} $thd_env thd_db -
 expect_figure thd_double thd.tcl {thd_record 0.002 0.0 5200} {} $thd_env thd_db -54.1 -53.9
 expect_figure thd_both thd.tcl {thd_record 0.001 0.001 5200} {} $thd_env thd_db -57.1 -56.9
 expect_figure thd_settling_dropped thd.tcl {thd_settling_record 0.05 0.0 0.0 5200} {} $thd_env thd_db -400 -100
-expect_failure thd_short_record thd.tcl {thd_record 0.0 0.0 4000} {} $thd_env thd_db
+expect_failure thd_short_record thd.tcl {thd_record 0.0 0.0 2500} {} $thd_env thd_db
 expect_failure thd_missing_file thd.tcl {list} {} $thd_env thd_db
 expect_failure thd_garbled thd.tcl {garble thd.txt "2.0e-9 0.0 2.0e-9 --"} {} $thd_env thd_db
 
@@ -328,6 +328,59 @@ proc runner_tight_only {} {
     result runner_decks $ok "fast.sp and tight.sp in $folder"
 }
 runner_tight_only
+
+# without -fast the runner uses its own fast setting
+runner_case runner_default_fast ok {-deck tests/cases/stub_deck.sp -ngspice tests/cases/stub_ngspice.sh} 0 {{fast_figure 1}} {tight_figure}
+proc runner_default_setting {} {
+    set path [file join $::scratch runner_default_fast fast.sp]
+    set ok [file readable $path]
+    if {$ok} {
+        set handle [open $path r]; set text [read $handle]; close $handle
+        set ok [regexp -line {^\.option method=gear reltol=1e-4 xtrtol=7$} $text]
+    }
+    result runner_default_setting $ok "the default fast setting in $path"
+}
+runner_default_setting
+
+# Settled start
+# A stand-in for ngspice writes the settling run's raw file; the deck must
+# start from its last levels, skip device-internal nodes and currents, and
+# fail on a stop at every attempt or an unreadable record.
+proc start_case {name script stub_case arguments expect_status present absent} {
+    set folder [case_folder $name]
+    foreach file {header.spice cells.spice} {
+        set handle [open [file join $folder $file] w]
+        puts $handle "* $file"
+        close $handle
+    }
+    set environment [list SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_NETLIST [file join $folder cells.spice] STUB_CASE $stub_case]
+    lassign [run_script $script $folder $arguments $environment] status output
+    set ok [expr {$status == $expect_status}]
+    foreach pair $present {
+        lassign $pair figure_name value
+        if {[figure $output $figure_name] ne $value} {
+            set ok 0
+        }
+    }
+    foreach figure_name $absent {
+        if {[figure $output $figure_name] ne ""} {
+            set ok 0
+        }
+    }
+    result $name $ok "status $status: $output"
+}
+set start_args {-deck tests/cases/stub_deck.sp -ngspice tests/cases/stub_settle_ngspice.sh}
+start_case start_nodeset preamp_start.tcl ok $start_args 0 {{start_lines 2} {nodeset_x 1} {gain_db 46.0}} {ic_x}
+start_case start_retry preamp_start.tcl stoponce $start_args 0 {{start_lines 2} {gain_db 46.0}} {}
+start_case start_stop_all preamp_start.tcl stopall $start_args 1 {} {gain_db start_lines}
+start_case start_short preamp_start.tcl short $start_args 1 {} {gain_db start_lines}
+start_case start_garbled preamp_start.tcl garbled $start_args 1 {} {gain_db start_lines}
+start_case start_deck_error preamp_start.tcl deckerror $start_args 1 {} {gain_db}
+start_case start_ic_renamed preamp_start.tcl ok [concat $start_args {-start ic -from xdut. -to xdut.xpre.}] 0 {{start_lines 1} {ic_x 1} {gain_db 46.0}} {nodeset_x}
+start_case start_ic_needs_from preamp_start.tcl ok [concat $start_args {-start ic}] 1 {} {gain_db}
+start_case start_bad_kind preamp_start.tcl ok [concat $start_args {-start op}] 1 {} {gain_db}
+start_case start_channel channel_tran.tcl ok [concat $start_args {-settle tests/cases/stub_deck.sp -from xdut. -to xdut.xpre.}] 0 {{start_lines 1} {ic_x 1} {gain_db 46.0}} {nodeset_x}
 
 puts ""
 if {[llength $missed]} {

@@ -67,3 +67,54 @@ was not caught and the run failed. The preamp decks and
 ``scripts/nodeset.tcl`` are back at the levels kept per corner, and the row
 preamp_offset, which needs every sample to reach its operating point, was
 taken out with them. Both stand on ``signoff/pending``.
+
+Start by a runner of its own
+----------------------------
+The preamp decks (``preamp_ac``, ``preamp_noise``, ``preamp_loop`` and
+``preamp_thd``) and ``record`` now run as command benches.
+``scripts/preamp_start.tcl`` and ``scripts/channel_tran.tcl`` first run a
+settling transient of their own, in a separate ngspice run: the circuit of
+``preamp_ac`` (or of the deck itself) with its sources ramped from zero in
+100 us, for 1 s. Every node voltage of its last point, except the devices'
+internal nodes, becomes a ``.nodeset`` of the deck's ``.op``, or an ``.ic``
+of the clocked decks, for the nets under ``xdut.`` renamed to the deck's
+instance. The names come from the netlist that the run was given, so the
+start follows any mismatch sample and any extracted core, and no level is
+kept per corner. ``benches/preamp_nodeset.inc``, ``preamp_ic.inc``,
+``channel_ic.inc`` and ``scripts/nodeset.tcl`` are gone.
+
+The first cut of the runner stopped on 13 of 20 mismatch samples of
+``preamp_ac`` at ss_cold and on the planted fault at ss_cold, always with
+"timestep too small" and "trouble with node vcm" (or vdd). A stop came
+after the step had grown to 30 us while the chains waited, when a
+middle chain node (invc16, nonc16) moved from 0.14 V to 0.26 V within one step.
+Other first steps and smaller largest steps moved the stop by less than a
+microsecond. The settling deck now carries a source that feeds nothing and
+has a corner every twentieth of the time so far (at least 1 us apart).
+ngspice cuts the step at each corner, so no step grows past about a
+twentieth of the time elapsed. A stopped settling run is still repeated
+with other first and largest steps, up to four times.
+
+With the step grid, from ``signoff sim signoff/channel.toml preamp_ac
+--samples 20`` on the working tree of this change (after 185bf47):
+
+=============================  ==========  ==========  ==========
+Runs                           tt          ss_cold     ff_hot
+=============================  ==========  ==========  ==========
+nominal and 20 samples         21          21          21
+settled at the first attempt   21          21          21
+.op reached                    21          21          21
+figures printed                20          20          18
+=============================  ==========  ==========  ==========
+
+The runs without figures reached their operating point, with out 65.1 mV
+(tt sample 13), 74.6 mV (ss_cold sample 13) and 54.5 to 57.5 mV (ff_hot
+samples 7, 10 and 19) from vcm, beyond the deck's own 50 mV check. That
+is the offset of ``preamp_offset.rst``, not a failed start. The planted
+fault gave figures at all three corners (gain 51.86, 51.67 and 51.50 dB).
+Gain, f_high, noise and phase margin at the nominal corners match the
+per-corner start to the last printed digit. f_low moves by at most 0.2%
+(4.857 Hz against 4.849 Hz at ss_cold), because the chains' operating point
+is only defined to the ``.op``'s tolerance. The four
+crossing corners at which ``preamp_ac`` and ``preamp_loop`` printed no
+figure before (``doc/crossings.rst``) now give figures that meet every row.

@@ -1,0 +1,54 @@
+# Preamp deck for signoff, started from its own settled levels
+#
+# The preamp inputs reach their bias only through the gigaohm chains, and Newton
+# finds that operating point only from a start within a few mV of every chain node.
+# A transient of the settle deck's circuit from zero supply settles the chains first,
+# and the deck then starts from every node's last level: as .nodeset for an .op,
+# or as .ic for a transient whose circuit differs (clocked load). The node names come
+# from the same netlist, so the start follows any sample and any drawn core.
+source [file join [file dirname [info script]] spice_lib.tcl]
+set spice::tool preamp_start
+
+# Options
+array set option {-deck "" -settle "" -start nodeset -from "" -to "" -post "" -ngspice ngspice}
+spice::options option $argv
+if {$option(-deck) eq ""} {
+    spice::fail "no -deck given"
+}
+if {$option(-settle) eq ""} {
+    set option(-settle) $option(-deck)
+}
+if {$option(-start) ni {nodeset ic}} {
+    spice::fail "-start is nodeset or ic, not '$option(-start)'"
+}
+if {$option(-start) eq "ic" && $option(-from) eq ""} {
+    spice::fail "an .ic start needs -from, the nets that it holds"
+}
+if {[string first / $option(-ngspice)] >= 0} {
+    set option(-ngspice) [file normalize [file join $spice::root $option(-ngspice)]]
+}
+set spice::ngspice $option(-ngspice)
+
+set folder [spice::env_path SIGNOFF_DIR]
+set header [spice::env_path SIGNOFF_HEADER]
+set netlist [spice::env_path SIGNOFF_NETLIST]
+foreach path [list $header $netlist] {
+    if {![file readable $path]} {
+        spice::fail "cannot read $path"
+    }
+}
+spice::write_init $folder
+
+# Settled start
+spice::settled_start $folder $header $netlist $option(-settle) $option(-start) $option(-from) $option(-to)
+
+# The deck at the header's setting
+lassign [spice::read_deck $option(-deck)] title circuit control
+set text "$title\n.include $header\n.include $netlist\n.include [file join $folder start.inc]\n$circuit$control\n"
+lassign [spice::run $folder deck $text] verdict output
+if {$verdict ne "ok"} {
+    spice::fail "the deck failed: $output"
+}
+puts "preamp_start: figures from deck.log"
+spice::print_figures $output
+spice::run_post $option(-post)
