@@ -24,20 +24,7 @@ if {$option(-fast) eq ""} {
 if {![spice::setting_ok $option(-fast)]} {
     spice::fail "the fast setting '$option(-fast)' is not a list of ngspice options"
 }
-if {[string first / $option(-ngspice)] >= 0} {
-    set option(-ngspice) [file normalize [file join $spice::root $option(-ngspice)]]
-}
-set spice::ngspice $option(-ngspice)
-
-set folder [spice::env_path SIGNOFF_DIR]
-set header [spice::env_path SIGNOFF_HEADER]
-set netlist [spice::env_path SIGNOFF_NETLIST]
-foreach path [list $header $netlist] {
-    if {![file readable $path]} {
-        spice::fail "cannot read $path"
-    }
-}
-spice::write_init $folder
+lassign [spice::prepare $option(-ngspice)] folder header netlist
 set start ""
 if {$option(-settle) ne ""} {
     if {$option(-from) eq ""} {

@@ -24,20 +24,7 @@ if {$option(-start) ni {nodeset ic}} {
 if {$option(-start) eq "ic" && $option(-from) eq ""} {
     spice::fail "an .ic start needs -from, the nets that it holds"
 }
-if {[string first / $option(-ngspice)] >= 0} {
-    set option(-ngspice) [file normalize [file join $spice::root $option(-ngspice)]]
-}
-set spice::ngspice $option(-ngspice)
-
-set folder [spice::env_path SIGNOFF_DIR]
-set header [spice::env_path SIGNOFF_HEADER]
-set netlist [spice::env_path SIGNOFF_NETLIST]
-foreach path [list $header $netlist] {
-    if {![file readable $path]} {
-        spice::fail "cannot read $path"
-    }
-}
-spice::write_init $folder
+lassign [spice::prepare $option(-ngspice)] folder header netlist
 
 # Settled start
 spice::settled_start $folder $header $netlist $option(-settle) $option(-start) $option(-from) $option(-to)

@@ -113,6 +113,27 @@ proc spice::write_init {folder} {
     write_text [file join $folder .spiceinit] $init
 }
 
+# The run's folder, header and netlist from signoff, the ngspice to use and
+# its .spiceinit in the folder
+proc spice::prepare {program} {
+    variable root
+    variable ngspice
+    if {[string first / $program] >= 0} {
+        set program [file normalize [file join $root $program]]
+    }
+    set ngspice $program
+    set folder [env_path SIGNOFF_DIR]
+    set header [env_path SIGNOFF_HEADER]
+    set netlist [env_path SIGNOFF_NETLIST]
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} {
+            fail "cannot read $path"
+        }
+    }
+    write_init $folder
+    return [list $folder $header $netlist]
+}
+
 # Runs one deck in folder as name.sp; returns {ok log}, {stopped time} or
 # {failed reason}
 proc spice::run {folder name text} {

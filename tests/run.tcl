@@ -270,8 +270,7 @@ expect_value thd_periodic_unchanged [expr {abs($removed - $plain)}] 0.0 0.1
 # A stand-in for ngspice answers each case; the runner must take the fast
 # run's figures, fall back to the header's setting only on a stop, and
 # fail on everything else.
-proc runner_case {name stub_case arguments expect_status present absent} {
-    global root
+proc script_case {name script stub_case arguments expect_status present absent} {
     set folder [case_folder $name]
     foreach file {header.spice cells.spice} {
         set handle [open [file join $folder $file] w]
@@ -283,7 +282,7 @@ proc runner_case {name stub_case arguments expect_status present absent} {
     if {$name eq "runner_missing_header"} {
         set environment [lreplace $environment 0 1 SIGNOFF_HEADER ""]
     }
-    lassign [run_script channel_tran.tcl $folder $arguments $environment] status output
+    lassign [run_script $script $folder $arguments $environment] status output
     set ok [expr {$status == $expect_status}]
     foreach pair $present {
         lassign $pair figure_name value
@@ -297,6 +296,9 @@ proc runner_case {name stub_case arguments expect_status present absent} {
         }
     }
     result $name $ok "status $status: $output"
+}
+proc runner_case {name stub_case arguments expect_status present absent} {
+    script_case $name channel_tran.tcl $stub_case $arguments $expect_status $present $absent
 }
 set runner_args {-deck tests/cases/stub_deck.sp -fast "method=gear reltol=1e-3" -ngspice tests/cases/stub_ngspice.sh -post tests/cases/stub_post.tcl}
 runner_case runner_fast ok $runner_args 0 {{fast_figure 1} {post_figure 4}} {tight_figure measured}
@@ -346,41 +348,17 @@ runner_default_setting
 # A stand-in for ngspice writes the settling run's raw file; the deck must
 # start from its last levels, skip device-internal nodes and currents, and
 # fail on a stop at every attempt or an unreadable record.
-proc start_case {name script stub_case arguments expect_status present absent} {
-    set folder [case_folder $name]
-    foreach file {header.spice cells.spice} {
-        set handle [open [file join $folder $file] w]
-        puts $handle "* $file"
-        close $handle
-    }
-    set environment [list SIGNOFF_HEADER [file join $folder header.spice] \
-        SIGNOFF_NETLIST [file join $folder cells.spice] STUB_CASE $stub_case]
-    lassign [run_script $script $folder $arguments $environment] status output
-    set ok [expr {$status == $expect_status}]
-    foreach pair $present {
-        lassign $pair figure_name value
-        if {[figure $output $figure_name] ne $value} {
-            set ok 0
-        }
-    }
-    foreach figure_name $absent {
-        if {[figure $output $figure_name] ne ""} {
-            set ok 0
-        }
-    }
-    result $name $ok "status $status: $output"
-}
 set start_args {-deck tests/cases/stub_deck.sp -ngspice tests/cases/stub_settle_ngspice.sh}
-start_case start_nodeset preamp_start.tcl ok $start_args 0 {{start_lines 2} {nodeset_x 1} {gain_db 46.0}} {ic_x}
-start_case start_retry preamp_start.tcl stoponce $start_args 0 {{start_lines 2} {gain_db 46.0}} {}
-start_case start_stop_all preamp_start.tcl stopall $start_args 1 {} {gain_db start_lines}
-start_case start_short preamp_start.tcl short $start_args 1 {} {gain_db start_lines}
-start_case start_garbled preamp_start.tcl garbled $start_args 1 {} {gain_db start_lines}
-start_case start_deck_error preamp_start.tcl deckerror $start_args 1 {} {gain_db}
-start_case start_ic_renamed preamp_start.tcl ok [concat $start_args {-start ic -from xdut. -to xdut.xpre.}] 0 {{start_lines 1} {ic_x 1} {gain_db 46.0}} {nodeset_x}
-start_case start_ic_needs_from preamp_start.tcl ok [concat $start_args {-start ic}] 1 {} {gain_db}
-start_case start_bad_kind preamp_start.tcl ok [concat $start_args {-start op}] 1 {} {gain_db}
-start_case start_channel channel_tran.tcl ok [concat $start_args {-settle tests/cases/stub_deck.sp -from xdut. -to xdut.xpre.}] 0 {{start_lines 1} {ic_x 1} {gain_db 46.0}} {nodeset_x}
+script_case start_nodeset preamp_start.tcl ok $start_args 0 {{start_lines 2} {nodeset_x 1} {gain_db 46.0}} {ic_x}
+script_case start_retry preamp_start.tcl stoponce $start_args 0 {{start_lines 2} {gain_db 46.0}} {}
+script_case start_stop_all preamp_start.tcl stopall $start_args 1 {} {gain_db start_lines}
+script_case start_short preamp_start.tcl short $start_args 1 {} {gain_db start_lines}
+script_case start_garbled preamp_start.tcl garbled $start_args 1 {} {gain_db start_lines}
+script_case start_deck_error preamp_start.tcl deckerror $start_args 1 {} {gain_db}
+script_case start_ic_renamed preamp_start.tcl ok [concat $start_args {-start ic -from xdut. -to xdut.xpre.}] 0 {{start_lines 1} {ic_x 1} {gain_db 46.0}} {nodeset_x}
+script_case start_ic_needs_from preamp_start.tcl ok [concat $start_args {-start ic}] 1 {} {gain_db}
+script_case start_bad_kind preamp_start.tcl ok [concat $start_args {-start op}] 1 {} {gain_db}
+script_case start_channel channel_tran.tcl ok [concat $start_args {-settle tests/cases/stub_deck.sp -from xdut. -to xdut.xpre.}] 0 {{start_lines 1} {ic_x 1} {gain_db 46.0}} {nodeset_x}
 
 puts ""
 if {[llength $missed]} {
