@@ -87,9 +87,9 @@ source that we read raises the iteration limit of a time point to at least
 100, and itl4 of 3, 4, 5 and 7 gave the same 14546 iterations up to the same
 stop.
 
-So the fast setting stays. The 19 test runs take 16 to 22 minutes each, about
-340 CPU minutes, which alone need 43 minutes of 8 cores, and each record
-run takes 38 to 41 minutes. A whole run within 45 minutes needs a channel
+So the fast setting stays. The 19 test runs took 363 CPU minutes in the
+whole run of 9b586e3 and 403 in that of 7a6f478 (below), which alone need
+45 to 50 minutes of 8 cores, and each record run takes 38 to 41 minutes. A whole run within 45 minutes needs a channel
 run about twice as cheap as now, which no setting that we tried gives
 without stops.
 
@@ -113,16 +113,17 @@ drop 0.5 ms, 4 periods          -67.85 dB   -71.66 dB   -74.31 dB
 
 The new window reads within 0.15 dB of the old one at every corner. One
 period alone reads -55 dB at ss_cold, because the fit's fourth-degree drift
-then takes part of the tone.
+then takes part of the tone. In the whole CI run of 7a6f478 the deck also
+started from its own settled levels (``doc/failures/preamp_settled_start.rst``)
+and read -67.98, -72.59 and -75.18 dB, within 1 dB of the table.
 
 Latest whole run
 ----------------
 
-``.ci/run`` on a clean clone of commit 9b586e3 with ``../shared`` beside it,
-on 8 cores, took 90 minutes of wall clock (5384 s) and ended
-``SIGNOFF OPEN``. For its first 18 minutes one other ngspice run (the
-fast record run at tt of the comparison above) shared the machine, and two
-more (the side-by-side runs above) for its last 5 minutes.
+``.ci/run`` on a clean clone of commit 7a6f478 with ``../shared`` beside it,
+on 8 cores and an otherwise idle machine, took 83 minutes of wall clock
+(4989 s) and ended ``SIGNOFF OPEN`` with 16 of 25 rows met and the planted
+fault caught. Run times below are from the files of each run's folder.
 
 .. list-table:: Runs of that ``signoff run signoff/channel.toml``
    :header-rows: 1
@@ -133,40 +134,39 @@ more (the side-by-side runs above) for its last 5 minutes.
      - Sum (min)
    * - test
      - 9 corner runs and 10 mismatch samples
-     - 17 to 22 min at the fast setting; 27 and 26 min for the two runs that
+     - 18 to 21 min at the fast setting; 30 and 31 min for the two runs that
        stopped and repeated at the tight setting (ss_cold at vtest = -0.2 V
-       at 9.0 us, mismatch sample 2 at -0.2 V at 0.39 us)
-     - 363
-   * - preamp_thd
-     - 3
-     - 39 to 45 min
-     - 127
+       and mismatch sample 2 at -0.2 V, the same two as in the runs before)
+     - 403
    * - record
      - 3
-     - 38 to 41 min, none stopped
-     - 118
-   * - bias_startup, int1_loop, int2_loop, preamp_powerup
-     - 9, 3, 3 and 3
+     - 38 min, none stopped
+     - 114
+   * - preamp_thd
+     - 3
+     - 18 to 21 min (2.51 ms each)
+     - 61
+   * - preamp_ac
+     - 3 corner runs and 20 mismatch samples at tt
+     - under 0.5 min, with the settling transient
+     - 5
+   * - bias_startup, int1_loop, int2_loop, preamp_powerup, preamp_noise,
+       preamp_loop, and the planted fault
+     - 9, 3, 3, 3, 3, 3 and 3
      - under 1.5 min
      - 10
-   * - preamp_ac, preamp_noise, preamp_loop, and the planted fault
-     - 3 each
-     - seconds
-     - under 1
 
-The runs add up to about 620 minutes, so 8 cores cannot finish in less
-than 78. The critical path is the first round of record and preamp_thd
-(up to 45 minutes, beside two test runs) followed by two rounds of test
-runs; the last test run started 71 minutes in. The run before, of commit
-e883b97 at the tight setting throughout, took 113 minutes.
+The runs add up to about 593 minutes, so 8 cores cannot finish in less
+than 74. signoff started record and preamp_thd first, beside two test runs;
+the other test runs followed as cores came free, and the last of them started
+60 minutes in and ended 81 minutes in. The shorter THD record saved about 65
+CPU minutes, but the test runs took a few minutes longer each than in the
+run of 9b586e3, so the whole run is only 7 minutes shorter.
 
-A second whole run, on a clean clone of commit f4f5e32 (the same circuits,
-benches and configuration, with only documents changed), took 85 minutes
-(5089 s) on an otherwise idle machine and ended ``SIGNOFF OPEN`` with the
-same 16 of 24 rows met and the planted fault caught.
+The runs before: 9b586e3 took 90 minutes (620 CPU minutes, THD over 5 ms),
+f4f5e32 85 minutes, and e883b97 at the tight setting throughout 113 minutes.
 
 The 45-minute bound is not met and stands on ``signoff/pending``
-(ci-time). The channel transients set it: each takes 450 to 480 time points
-a clock at the fast setting, and evaluation of the channel's 285 PSP devices
-is most of the time. A looser setting would cut the points by another third, but
-stops most runs (``doc/failures/xspice_trtol.rst``).
+(ci-time). The test runs set it: at 18 to 21 minutes each, the 19 of them
+alone need 50 minutes of 8 cores, and no setting that we tried makes a
+channel run cheaper without stopping it (see above).

@@ -141,19 +141,24 @@ finding stands on ``signoff/pending``.
        cannot bring it into the row. A lag on the well of the lower inverting
        chain elements brought the worst sample to 22.6 mV on a copy of the
        cells but stopped the THD run (``doc/failures/preamp_offset_routes.rst``).
-     - An own row (at most 35 mV on each of 20 samples at tt) was written
-       and read 65.8 mV, but it needs the settled start of R13 and was taken
-       out with it. Listed on ``signoff/pending`` (preamp-offset).
+     - The own row preamp_offset, at most 35 mV on each of 20 samples at
+       tt, with the settled start of R13. It read 65.1 mV in the whole CI run
+       of 7a6f478 and is listed on ``signoff/pending`` with that figure.
    * - R13
      - The preamp decks reached their operating point only from nodesets
        kept per corner, which a mismatch sample or an extracted netlist can
        invalidate.
      - high
-     - Not fixed. A settled start (ramp, 1 s transient, levels handed to
-       ``.nodeset``) reached all 20 samples, but stopped the planted fault's
-       run at ss_cold and was taken out again
-       (``doc/failures/preamp_settled_start.rst``).
-     - Listed on ``signoff/pending`` (preamp-start-clocked).
+     - Fixed on the schematic. The preamp decks and ``record`` start from a
+       settling transient of their own, a 1 s run from zero supply with a
+       grid of step corners, whose last levels become ``.nodeset`` or
+       ``.ic`` (``scripts/preamp_start.tcl``,
+       ``doc/failures/preamp_settled_start.rst``). Every one of 60 mismatch
+       samples at the three corners and the planted fault reached its
+       operating point in ``signoff sim`` runs.
+     - The 20 sample runs of preamp_offset at tt and every preamp row in
+       each CI run. The extracted core is not drawn yet, so the start has not run
+       on an extracted netlist.
    * - R14
      - Input noise at ff_hot is 4.97 uVrms against 4.
      - high
@@ -193,8 +198,9 @@ finding stands on ``signoff/pending``.
        PSP model at a Newton iterate, which ngspice cannot leave
        (``doc/failures/xspice_trtol.rst``). test and record run at
        ``xtrtol 7`` (about half the time points) and repeat at the tight
-       setting only after a stop (``scripts/channel_tran.tcl``). The
-       whole CI run of 9b586e3 took 90 minutes, still over the 45-minute
-       bound.
+       setting only after a stop (``scripts/channel_tran.tcl``), and the
+       THD record is half as long. The whole CI run of 7a6f478 took 83
+       minutes, still over the 45-minute bound, and no cheaper setting
+       that we tried runs without stops (``doc/ci_time.rst``).
      - CI's recorded wall time in ``doc/ci_time.rst``; listed on
        ``signoff/pending``.

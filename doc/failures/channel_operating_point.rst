@@ -28,3 +28,8 @@ The two channel benches start in different ways.
   written by ``scripts/nodeset.tcl``), and the summing and common-mode
   feedback nodes of both integrators start at their settled levels, all by
   ``.ic``. The initial transient solution then converges by gmin stepping.
+
+Since then
+----------
+The levels kept per corner are gone. Every preamp deck and record now start
+from a settling transient of their own (``preamp_settled_start.rst``).

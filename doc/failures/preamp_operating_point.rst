@@ -37,3 +37,8 @@ carry clocked loads, start from the initial conditions. Each preamp bench
 still checks that out is within 50 mV of 0.6 V after ``op`` and prints no
 figure otherwise, so a fallback operating point cannot pass. The levels must
 be taken again whenever the chains, the pair or the bias change.
+
+Since then
+----------
+The levels kept per corner are gone. Every preamp deck and record now start
+from a settling transient of their own (``preamp_settled_start.rst``).

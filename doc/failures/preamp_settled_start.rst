@@ -118,3 +118,7 @@ per-corner start to the last printed digit. f_low moves by at most 0.2%
 is only defined to the ``.op``'s tolerance. The four
 crossing corners at which ``preamp_ac`` and ``preamp_loop`` printed no
 figure before (``doc/crossings.rst``) now give figures that meet every row.
+
+In the whole CI run of 7a6f478 all 38 settling transients (the preamp decks,
+the 20 samples of preamp_offset, record and the planted fault's preamp_ac)
+ran through at the first attempt.
