@@ -161,3 +161,55 @@ gives at most 38.5 mV (sigma 13.4 mV) and 72 units at most 29.8 mV (sigma
 9.9 mV), and 48 units give 3.80 uVrms of noise at ff_hot against 4.97, but
 the start-up at ss_cold reads 1025 ms (48 units) and 1399 ms (72 units), and
 72 units a side take another 0.32 mm2 of MIM.
+
+Chain current, divider and pair size
+------------------------------------
+With the settled start of ``preamp_settled_start.rst`` every sample now
+reaches its operating point, so we measured three more routes on copies of
+the cells of 6d6cdae, each with ``signoff sim signoff/channel.toml preamp_ac
+preamp_noise --corner tt,ss_cold,ff_hot`` (20 samples at each corner for the
+offset). Half the chain current means every chain element at l = 20 um
+instead of 10 um, with vpr unchanged. The divider ratio is set by the bottom
+resistor alone.
+
+.. list-table:: Worst |out - vcm| of 20 samples, f_low and noise at tt, ss_cold and ff_hot
+   :header-rows: 1
+
+   * - Change
+     - Offset (mV)
+     - f_low (Hz)
+     - Noise (uVrms)
+   * - none (whole CI run of 7a6f478; ss_cold and ff_hot from the runs of
+       ``preamp_settled_start.rst``)
+     - 65.1, 74.6, 57.5
+     - 16.8, 4.9, 33.6
+     - 3.80, 3.12, 4.97
+   * - pair at half width (250 um in 50 fingers)
+     - 60.8, 70.1, 55.9
+     - 14.1, 4.0, 27.5
+     - 4.60, 4.10, 5.45
+   * - the same, half the chain current, divider 11:1
+     - 40.5, 45.7, 34.5
+     - 17.1, 5.2, 38.6
+     - 4.55, 4.09, 5.35
+   * - half the chain current, divider 11:1
+     - 40.7, 46.4, 35.8
+     - 21.5, 6.7, 48.2
+     - 3.74, 3.12, 4.85
+   * - half the chain current, divider 15:1
+     - 52.0, 60.7, 50.2
+     - 15.8, 4.9, 35.7
+     - 3.74, 3.12, 4.85
+
+The narrower pair makes the noise worse everywhere, because its 1/f noise
+grows faster than the gate current's shot noise falls. Half the chain current
+lowers the noise at ff_hot by 0.12 uVrms, as the chains' own shot noise
+falls, but the offset still follows f_low. At the same f_low at ff_hot
+(15:1) it is about a fifth lower than now, and even at 11:1, with f_low at
+48 Hz at ff_hot (above the 35 Hz that R2 asks for the pseudo-resistors'
+third harmonic), the worst sample sits at 46.4 mV. The gain stayed within
+0.1 dB of the cells of 6d6cdae and f_high within 1.2 kHz; the phase margin,
+run for the 15:1 copy only, within 0.1 degree. None of these changes is in
+the cells. The well lag above was measured before the settled start
+existed, and its stop in the THD run may not recur from that start. It has
+not been rerun.
