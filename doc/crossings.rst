@@ -350,8 +350,8 @@ benches could start there. Since the preamp decks start from a settling
 transient of their own (``doc/failures/preamp_settled_start.rst``), both
 benches print figures at all four corners, from ``signoff sim
 sweeps/crossings.toml preamp_ac preamp_loop --corner
-ff_cold,ss_cold_high,sf_cold_high,fs_cold_high`` on the working tree after
-185bf47:
+ff_cold,ss_cold_high,sf_cold_high,fs_cold_high`` with the runner of
+97d1874:
 
 ====================  =======  ============  ============  ============
 Figure                ff_cold  ss_cold_high  sf_cold_high  fs_cold_high

@@ -96,7 +96,7 @@ twentieth of the time elapsed. A stopped settling run is still repeated
 with other first and largest steps, up to four times.
 
 With the step grid, from ``signoff sim signoff/channel.toml preamp_ac
---samples 20`` on the working tree of this change (after 185bf47):
+--samples 20`` with the runner of 97d1874:
 
 =============================  ==========  ==========  ==========
 Runs                           tt          ss_cold     ff_hot
