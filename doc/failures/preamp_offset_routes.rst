@@ -210,6 +210,36 @@ falls, but the offset still follows f_low. At the same f_low at ff_hot
 third harmonic), the worst sample sits at 46.4 mV. The gain stayed within
 0.1 dB of the cells of 6d6cdae and f_high within 1.2 kHz; the phase margin,
 run for the 15:1 copy only, within 0.1 degree. None of these changes is in
-the cells. The well lag above was measured before the settled start
-existed, and its stop in the THD run may not recur from that start. It has
-not been rerun.
+the cells.
+
+Well lag with the settled start
+-------------------------------
+We rebuilt the well lag of the section above on a copy of the cells of
+6d6cdae (the lower eight inverting elements in the well wl, six PMOS of
+0.3 um / 30 um on vpr from ls to wl in a well on ls, and six 5 pF MIM units
+from wl to x) and ran it with the runner of 97d1874 (``signoff sim
+signoff/channel.toml preamp_ac preamp_noise preamp_loop preamp_powerup
+preamp_thd --corner tt,ss_cold,ff_hot``, 20 samples at each corner for the
+offset).
+
+==============================  ==========  ==========  ==========
+Figure                          tt          ss_cold     ff_hot
+==============================  ==========  ==========  ==========
+worst |out - vcm|, 20 samples   22.6 mV     23.5 mV     21.1 mV
+nominal out - vcm               4.2 mV      5.0 mV      -8.0 mV
+f_low_hz                        13.5        3.9         28.2
+vn_uvrms                        3.8046      3.1234      4.9748
+pm_deg                          95.5        94.9        97.8
+start_ms                        207         814         93
+preamp_thd                      stopped     stopped     stopped
+==============================  ==========  ==========  ==========
+
+Every sample meets the row's 35 mV at all three corners, the gain and
+f_high are unchanged to 0.02 dB and 40 Hz, and the largest gain below
+1 kHz stays within 0.005 dB of the cells' own, so the lag adds no peaking.
+The THD deck still stops with "timestep too small" (trouble with node vdd)
+at 105 us (tt), 303 us (ss_cold) and 2.36 ms (ff_hot), from the settled
+start as from the old one, while the cells without the lag run through the
+same deck. So the stop belongs to the lag circuit in the trapezoidal THD
+deck, not to the start. The lag stays out of the cells until the THD run
+goes through and the architecture change has had its own review.
