@@ -241,5 +241,22 @@ The THD deck still stops with "timestep too small" (trouble with node vdd)
 at 105 us (tt), 303 us (ss_cold) and 2.36 ms (ff_hot), from the settled
 start as from the old one, while the cells without the lag run through the
 same deck. So the stop belongs to the lag circuit in the trapezoidal THD
-deck, not to the start. The lag stays out of the cells until the THD run
-goes through and the architecture change has had its own review.
+deck, not to the start.
+
+We then ran the same THD decks with trtol 7 instead of 14 (scratch copies of
+the decks that signoff wrote, read by ``scripts/thd.tcl``), and the cells
+without the lag as well, to see what the setting itself moves:
+
+==============================  ==========  ==========  ==========
+THD (dB)                        tt          ss_cold     ff_hot
+==============================  ==========  ==========  ==========
+cells, trtol 14 (CI, 7a6f478)   -67.98      -72.59      -75.18
+cells, trtol 7                  -67.46      -72.78      -74.63
+with the lag, trtol 7           -65.81      stopped     -79.39
+==============================  ==========  ==========  ==========
+
+At trtol 7 the lag ran through at tt and ff_hot and met the row, but stopped
+at ss_cold at 161 us, again at vdd. trtol 7 moves the cells' own THD by at
+most 0.55 dB and costs about a third more time. The lag stays out of the
+cells until the THD run goes through at every corner and the architecture
+change has had its own review.
