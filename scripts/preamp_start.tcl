@@ -33,6 +33,9 @@ spice::settled_start $folder $header $netlist $option(-settle) $option(-start) $
 lassign [spice::read_deck $option(-deck)] title circuit control
 set text "$title\n.include $header\n.include $netlist\n.include [file join $folder start.inc]\n$circuit$control\n"
 lassign [spice::run $folder deck $text] verdict output
+if {$verdict eq "stopped"} {
+    spice::fail "the deck stopped at $output s, before its end (deck.log)"
+}
 if {$verdict ne "ok"} {
     spice::fail "the deck failed: $output"
 }

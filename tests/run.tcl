@@ -355,6 +355,7 @@ script_case start_stop_all preamp_start.tcl stopall $start_args 1 {} {gain_db st
 script_case start_short preamp_start.tcl short $start_args 1 {} {gain_db start_lines}
 script_case start_garbled preamp_start.tcl garbled $start_args 1 {} {gain_db start_lines}
 script_case start_deck_error preamp_start.tcl deckerror $start_args 1 {} {gain_db}
+script_case start_deck_stop preamp_start.tcl deckstop $start_args 1 {} {gain_db}
 script_case start_ic_renamed preamp_start.tcl ok [concat $start_args {-start ic -from xdut. -to xdut.xpre.}] 0 {{start_lines 1} {ic_x 1} {gain_db 46.0}} {nodeset_x}
 script_case start_ic_needs_from preamp_start.tcl ok [concat $start_args {-start ic}] 1 {} {gain_db}
 script_case start_bad_kind preamp_start.tcl ok [concat $start_args {-start op}] 1 {} {gain_db}
