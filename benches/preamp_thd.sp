@@ -57,11 +57,12 @@ xsamplen sn sumn vcm vrefn vrefp bit bitb p1 p1b p1e p1eb p2 p2b vdd 0 sampler s
 rsumn sumsource sumn 100
 
 * Every clock edge costs about 60 time points, and at gear and reltol 1e-4 the run would
-* take over two hours. Trapezoidal steps at reltol 1e-3 and trtol 14 cut the points by 8
-* and move the sampled output by under 0.04 mV against gear at 1e-4. The supply needs
-* 1 uF, so that its 0.5 ohm time constant stays far above the 50 ns step: with 100 nF the
-* trapezoidal steps rang on vdd and stalled at 2.43 ms.
-.option method=trap reltol=1e-3 trtol=14
+* take over two hours. Gear at reltol 1e-3 and trtol 7 takes about 45 minutes. Trapezoidal
+* steps at trtol 14 took half that, but stopped with "timestep too small" at the squaring
+* inverter after clockgen's delay-line ramp at every corner once the lag well was in, and
+* gear at trtol 14 stopped at ss_cold. The supply needs 1 uF, so that its 0.5 ohm time
+* constant stays far above the 50 ns step.
+.option method=gear reltol=1e-3 trtol=7
 
 .control
 save v(clk) v(out)

@@ -97,8 +97,9 @@ xrbot x vbin vss rhigh w=0.5u l=36.8u b=0 ; 100k
 * of the replica current (0.54 nA at tt, 0.13 nA at ss_cold, 0.78 nA at ff_hot), at least
 * 2.6 times the input gate current that it carries. Twenty-four in series keep their
 * shot noise low.
-* The inverting chain sits in its own n-well on x. With the well on vbin its elements ran
-* 3 mV further into body bias than the other chain at ff_hot, which moved out by 50 mV.
+* The inverting chain's upper sixteen elements sit in an n-well on x. With the well on
+* vbin they ran 3 mV further into body bias than the other chain at ff_hot, which moved
+* out by 50 mV. The lower eight sit in the lag well wl (below).
 xmpinv1 invc1 vpr ninv x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; one twenty-fifth of the vpr replica
 xmpinv2 invc2 vpr invc1 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmpinv3 invc3 vpr invc2 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -115,14 +116,14 @@ xmpinv13 invc13 vpr invc12 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=
 xmpinv14 invc14 vpr invc13 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmpinv15 invc15 vpr invc14 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmpinv16 invc16 vpr invc15 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv17 invc17 vpr invc16 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv18 invc18 vpr invc17 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv19 invc19 vpr invc18 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv20 invc20 vpr invc19 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv21 invc21 vpr invc20 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv22 invc22 vpr invc21 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv23 invc23 vpr invc22 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmpinv24 x vpr invc23 x sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv17 invc17 vpr invc16 wl sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; in the lag well, half of the chain drop
+xmpinv18 invc18 vpr invc17 wl sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv19 invc19 vpr invc18 wl sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv20 invc20 vpr invc19 wl sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv21 invc21 vpr invc20 wl sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv22 invc22 vpr invc21 wl sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv23 invc23 vpr invc22 wl sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmpinv24 x vpr invc23 wl sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmpnon1 nonc1 vpr nnon vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; one twenty-fifth of the vpr replica
 xmpnon2 nonc2 vpr nonc1 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmpnon3 nonc3 vpr nonc2 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -153,4 +154,27 @@ xcw1 nnon vss cparasitic c=30f
 xcw2 ninv vss cparasitic c=30f
 xcw3 out vss cparasitic c=20f
 xcw4 x vss cparasitic c=10f
+
+* well lag: DC loop gain above the gain at f_low
+* An input-referred error reaches out multiplied by G_self / (2 pi Cf f_low), about 80 at
+* tt, because at DC the feedback reaches ninv only through the chain (doc/failures/
+* preamp_offset.rst). The lower eight inverting elements take their body from wl, which
+* follows ls at DC and x above a pole near 2 Hz at tt. At DC a move of out therefore reaches
+* the chain through its body as well, with the 22 times larger swing of ls, and the loop
+* gain at DC rises several times. Above the pole wl rides on x as the whole well did
+* before, so gain and noise keep their values and f_low falls by about a fifth. Only the lower eight are in
+* the lag well: they take half the drop but sit closest to x, so their sources and
+* drains forward bias the well least (about an eighth of the chain's junction current).
+xwl1 ls vpr wr1 ls sg13_lv_pmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; 0.43 GOhm at tt on vpr, tracks the chains over corners
+xwl2 wr1 vpr wr2 ls sg13_lv_pmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; six in series: 2.6 GOhm at tt, 11.6 at ss_cold
+xwl3 wr2 vpr wr3 ls sg13_lv_pmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; own n-well on ls, so the well sinks
+xwl4 wr3 vpr wr4 ls sg13_lv_pmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; the junction current at power-up
+xwl5 wr4 vpr wr5 ls sg13_lv_pmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xwl6 wr5 vpr wl ls sg13_lv_pmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xcwl1 wl x cap_cmim w=57.74u l=57.74u ; 30 pF in six Cin units, pole 0.5 to 3.3 Hz under f_low, no peaking
+xcwl2 wl x cap_cmim w=57.74u l=57.74u
+xcwl3 wl x cap_cmim w=57.74u l=57.74u
+xcwl4 wl x cap_cmim w=57.74u l=57.74u
+xcwl5 wl x cap_cmim w=57.74u l=57.74u
+xcwl6 wl x cap_cmim w=57.74u l=57.74u
 .ends preamp_core

@@ -117,6 +117,32 @@ then takes part of the tone. In the whole CI run of 7a6f478 the deck also
 started from its own settled levels (``doc/failures/preamp_settled_start.rst``)
 and read -67.98, -72.59 and -75.18 dB, within 1 dB of the table.
 
+THD solver setting
+------------------
+With the lag well in the preamp (``doc/preamp.rst``), preamp_thd at
+trapezoidal, reltol 1e-3 and trtol 14 stopped with "timestep too small" at
+every corner, at clockgen's squaring inverter after the delay-line ramp
+(``doc/failures/preamp_offset_routes.rst``). The deck now runs at gear,
+reltol 1e-3 and trtol 7. Runs of the decks that signoff wrote, with only the
+option line changed (CPU seconds from ``time``):
+
+=======================================  ==========  ==========  ==========
+Setting and cells                        tt          ss_cold     ff_hot
+=======================================  ==========  ==========  ==========
+trap, trtol 14, no lag (CI, 7a6f478)     -67.98 dB   -72.59 dB   -75.18 dB
+gear, trtol 7, no lag (d3d62bc)          -67.11 dB
+                                         2960 s
+gear, trtol 7, lag                       -65.51 dB   -71.31 dB   -78.54 dB
+                                         2752 s      2496 s      2824 s
+gear, trtol 14, lag                      -65.60 dB   stopped     -78.17 dB
+                                         2158 s      at 122 us   2281 s
+=======================================  ==========  ==========  ==========
+
+Gear at trtol 7 reads within 0.9 dB of the trapezoidal setting at tt on the
+same cells, more than the 0.5 dB that we aim for, and every figure stays
+at least 5.5 dB inside the row. It costs about 45 CPU minutes a run against
+about 20, so the three runs add about 75 CPU minutes to a whole CI run.
+
 Latest whole run
 ----------------
 

@@ -135,15 +135,18 @@ finding stands on ``signoff/pending``.
        below and 65.8 mV above vcm (sigma 24.1 mV), and one sample printed
        no AC figures.
      - high
-     - Not fixed yet. The attribution (``doc/failures/preamp_offset.rst``)
+     - Fixed on the schematic. The attribution (``doc/failures/preamp_offset.rst``)
        shows that the input pair leads, because the loop's DC gain from an
-       input-referred error to out is about 80, not 22. Resizing the chains
-       cannot bring it into the row. A lag on the well of the lower inverting
-       chain elements brought the worst sample to 22.6 mV on a copy of the
-       cells but stopped the THD run (``doc/failures/preamp_offset_routes.rst``).
+       input-referred error to out is about 80, not 22. The lower eight
+       elements of the inverting chain now sit in a lag well that follows ls
+       at DC and x above a pole near 2 Hz, which raises the DC loop gain
+       (``doc/preamp.rst``). The worst of 20 samples at tt fell from 65.1 to
+       22.6 mV in a ``signoff sim`` run of the cells of d3d62bc with the lag.
+       The THD deck runs at gear since (``doc/ci_time.rst``).
      - The own row preamp_offset, at most 35 mV on each of 20 samples at
-       tt, with the settled start of R13. It read 65.1 mV in the whole CI run
-       of 7a6f478 and is listed on ``signoff/pending`` with that figure.
+       tt, with the settled start of R13, in every CI run. The lag was read
+       for faults by a reviewer with only the specification and
+       ``doc/preamp.rst`` (cases W1 to W5 below).
    * - R13
      - The preamp decks reached their operating point only from nodesets
        kept per corner, which a mismatch sample or an extracted netlist can
@@ -204,3 +207,49 @@ finding stands on ``signoff/pending``.
        that we tried runs without stops (``doc/ci_time.rst``).
      - CI's recorded wall time in ``doc/ci_time.rst``; listed on
        ``signoff/pending``.
+   * - W1
+     - Input noise at ff_hot is 4.97 uVrms against 4. The reviewer's kit runs
+       put most of the pair's gate current in gate-drain tunnelling, which
+       moves from -37 pA to +121 pA as the drain of one pair device goes from
+       0.25 to 0.45 V (ff, 85 C).
+     - high
+     - Not fixed. The lag does not move it (4.9748 against 4.9717 uVrms). A
+       drain level near the gate level, set through the cascode bias, is a
+       route not yet tried; it must keep the cascode and the second stage's
+       input window. The row stays on ``signoff/pending`` (R14).
+     - ``preamp_noise`` at every corner.
+   * - W2
+     - With the electrode on inp the stage is non-inverting, and a reduced
+       model gave 47.2 dB, over the row's 47.
+     - high
+     - No fault in the circuit. The bench returns inn through an equal
+       electrode model, whose 1 nF sits in series with the inverting Cin, and
+       the gain measured from the electrode source is 45.84 to 45.99 dB. The
+       description in ``doc/preamp.rst`` now says so.
+     - ``preamp_ac`` (gain_db) at every corner.
+   * - W3
+     - The description put the lag's pole at 2 mHz; 2.6 GOhm and 30 pF give
+       2.0 Hz at tt (0.46 Hz at ss_cold, 3.3 Hz at ff_hot), 7 to 9 times
+       under f_low, and f_low falls by about a fifth.
+     - medium
+     - The description and the cell's comments now give the pole and the
+       fall of f_low. No peaking (0.005 dB at most below 1 kHz), and the
+       ss_cold power-up reads 814 ms against the own row's 1000 ms.
+     - ``preamp_ac`` (f_low_hz) and ``preamp_powerup`` at every corner.
+   * - W4
+     - The preamp holds about 198,000 um2 of MIM, over the kit's recommended
+       174,800 um2 for a chip (MIM.gR); the lag adds 20,000 um2.
+     - medium
+     - Not fixed, and listed on ``signoff/pending`` as mim-area. MIM.gR is a
+       recommended rule for a whole chip, and Cin alone takes 160,000 um2.
+       A lag of 10 pF with three times the resistance keeps its pole, but
+       triples the well's drop from its junction current.
+     - None yet; the drawn core's DRC does not check MIM.gR.
+   * - W5
+     - Cc (16 pF) and Cres (10 pF) would break the 5,625 um2 limit of one
+       MIM device if each were drawn as one.
+     - low
+     - No fault. Each is two units in the cells (8 pF of 73 um square, and
+       5 pF of 57.74 um square).
+     - The drawn core's DRC, once it is drawn.
+

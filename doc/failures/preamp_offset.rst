@@ -59,11 +59,11 @@ shrink the two chain terms.
 
 Fix
 ---
-Not in the cells yet. The routes above, and a lower-impedance vbin, only
-trade the gain against f_low: the gain from an input error to out is
-G_self / (2 pi Cf f_low), where G_self, the input's own conductance to its
-chain, is at least Ig / UT. With the divider returned to an ideal copy of
-vbin every sample moved by 0.6 mV or less, so the second effect above is not
-vbin's. ``preamp_offset_routes.rst`` gives the routes that were measured,
-among them a lag on the well of the lower inverting chain elements that met
-the row on a copy of the cells but stopped the THD run.
+The routes above, and a lower-impedance vbin, only trade the gain against
+f_low: the gain from an input error to out is G_self / (2 pi Cf f_low),
+where G_self, the input's own conductance to its chain, is at least Ig / UT.
+The fix raises the loop gain at DC above the one at f_low. The lower eight
+elements of the inverting chain sit in a lag well that follows ls at DC and
+x above a pole near 2 Hz (``doc/preamp.rst``), and the worst of 20 samples
+at tt fell to 22.6 mV. ``preamp_offset_routes.rst`` gives the routes that
+were measured on the way.

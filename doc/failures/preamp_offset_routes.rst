@@ -260,3 +260,19 @@ at ss_cold at 161 us, again at vdd. trtol 7 moves the cells' own THD by at
 most 0.55 dB and costs about a third more time. The lag stays out of the
 cells until the THD run goes through at every corner and the architecture
 change has had its own review.
+
+Status
+------
+The well lag is in the cells since the commit that adds ``doc/preamp.rst``,
+which describes it. The THD stops above were not the lag's own. A run of the
+tt deck at trapezoidal trtol 14 with every node saved shows the stop at
+clockgen's squaring inverter g1 after the slow ramp of the delay line (d1,
+e1), with the step grown to 3.3 ns and the NOR output a1 ringing by 5 mV
+from step to step, the mechanism of ``xspice_trtol.rst``. The lag only
+changes the step sequence that leads there. preamp_thd now runs at gear,
+reltol 1e-3 and trtol 7, where the copy with the lag ran through at all three
+corners (-65.51, -71.31 and -78.54 dB), and gear at trtol 14 stopped at
+ss_cold at 122 us. On the cells of d3d62bc without the lag, gear at trtol 7
+read -67.11 dB at tt against -67.98 dB at trapezoidal trtol 14 in the whole CI
+run of 7a6f478, within 0.9 dB.
+
