@@ -455,3 +455,22 @@ of 87.0 and 85.3 deg and a common-mode margin of 118.8 and 120.0 deg. At the
 three locked corners int1_loop and int2_loop read the figures of the copy
 exactly (``doc/failures/integrator_cm_offset.rst``). The other eight
 crossings were not rerun on the cell.
+
+Preamp with the lag well
+------------------------
+
+``make crossings CROSSINGS_BENCHES="preamp_ac preamp_loop" CROSSINGS_JOBS=2``
+on the cells of a05c0b6 (the preamp with the lag well of ``doc/preamp.rst``)
+met every preamp row at all ten crossing corners:
+
+==========================  ==============  ==============================
+Row                         Limit           Range over the ten corners
+==========================  ==============  ==============================
+preamp_gain (dB)            45 to 47        45.65 (ff_hot_wcs) to 46.09
+preamp_bandwidth (kHz)      at least 8      11.0 (ss_hot) to 17.76
+preamp_highpass (Hz)        at most 100     4.08 to 27.65 (ff_cold)
+preamp_phase_margin (deg)   at least 55     94.87 (ss_hot) to 97.55
+==========================  ==============  ==============================
+
+Every run ended with exit 0 and took 7 to 21 s. The other benches of
+``make crossings`` were not rerun, because the lag touches only preamp_core.

@@ -71,7 +71,10 @@ on a bias (vpr) made by a replica in the bias cell, so every element conducts
 a few tenths of a nA at each corner and carries the gate current with a drop
 of 40 to 70 mV. The inverting chain returns to the tap of a 22:1 rhigh
 divider from the level-shifted output, which multiplies the chain's
-resistance for the high-pass corner. Cin is 120 pF a side because the gate
+resistance for the high-pass corner. The lower eight elements of the
+inverting chain sit in a lag well that follows the level-shifted output at
+DC and the divider tap above about 2 Hz, which holds the output offset under
+mismatch inside the project's 35 mV row (``doc/preamp.rst``). Cin is 120 pF a side because the gate
 current has full shot noise, which Cin divides down. The notes in
 `doc/failures/` give each design failure met on the way, with its cause and
 fix, and `doc/design_review.rst` keeps the review findings with the run that
