@@ -93,6 +93,29 @@ whole run of 9b586e3 and 403 in that of 7a6f478 (below), which alone need
 run about twice as cheap as now, which no setting that we tried gives
 without stops.
 
+Where a clock's time points go
+------------------------------
+We saved every node of the test deck at tt and vtest = 0.2 V (the deck of
+the whole CI run of d3d62bc at the fast setting) over 10 to 12 us, and
+took for each accepted point the node that moved most. The two clocks had
+1025 points, about 512 a clock. They fall in bursts at sequential edges
+after each clock edge. Each edge of clockgen's squaring inverters and phase
+drivers (g1 with p1e and p1eb, g2 with p1 and p1b, g3 with p2 and p2b) costs
+25 to 30 points. The comparator strobe, its latch and the DAC switching
+cost about 70 after the falling edge, and the clock input inverters about
+20 at each edge. The slow ramps of the delay lines cost a few points a
+nanosecond. A clock needs at least seven of these sharp edges in sequence,
+because p1e must lead p1 and p2 must follow p1 after a gap, so a tolerance
+alone cannot bring a clock near 200 points.
+
+The preamp is idle in the test deck, behind the open switches of testmux.
+Replacing preamp_core by its bias cell and a 100 kOhm, 2 pF load on out
+(a scratch copy, not a bench) took the first 20 us from 105 s to 78 s of
+CPU, with the same 14,300 time points and 3.8 Newton iterations a point.
+That is 26%, the preamp's share of the PSP devices (76 of 277), and it
+would leave the test deck short of the whole channel that the plan asks
+for, so the deck keeps the preamp.
+
 THD record
 ----------
 preamp_thd now simulates 2.51 ms and ``scripts/thd.tcl`` drops the first
@@ -146,10 +169,11 @@ about 20, so the three runs add about 75 CPU minutes to a whole CI run.
 Latest whole run
 ----------------
 
-``.ci/run`` on a clean clone of commit 7a6f478 with ``../shared`` beside it,
-on 8 cores and an otherwise idle machine, took 83 minutes of wall clock
-(4989 s) and ended ``SIGNOFF OPEN`` with 16 of 25 rows met and the planted
-fault caught. Run times below are from the files of each run's folder.
+``.ci/run`` on a clean clone of commit 4f43c3d (the preamp with the lag
+well, preamp_thd at gear) with ``../shared`` beside it, on 8 cores and an
+otherwise idle machine, took 95 minutes of wall clock (5727 s), exit 0, and
+ended ``SIGNOFF OPEN`` with 17 of 25 rows met and the planted fault caught.
+Run times below are from the files of each run's folder.
 
 .. list-table:: Runs of that ``signoff run signoff/channel.toml``
    :header-rows: 1
@@ -160,39 +184,38 @@ fault caught. Run times below are from the files of each run's folder.
      - Sum (min)
    * - test
      - 9 corner runs and 10 mismatch samples
-     - 18 to 21 min at the fast setting; 30 and 31 min for the two runs that
-       stopped and repeated at the tight setting (ss_cold at vtest = -0.2 V
-       and mismatch sample 2 at -0.2 V, the same two as in the runs before)
-     - 403
+     - 18 to 22 min at the fast setting; 31 min for the one run that
+       stopped at 0.41 us and repeated at the tight setting (mismatch
+       sample 1 at vtest = 0.2 V)
+     - 404
    * - record
      - 3
-     - 38 min, none stopped
-     - 114
+     - 39 to 41 min, none stopped
+     - 122
    * - preamp_thd
      - 3
-     - 18 to 21 min (2.51 ms each)
-     - 61
+     - 47 to 53 min at gear, reltol 1e-3, trtol 7 (2.51 ms each)
+     - 152
    * - preamp_ac
      - 3 corner runs and 20 mismatch samples at tt
      - under 0.5 min, with the settling transient
-     - 5
+     - 6
    * - bias_startup, int1_loop, int2_loop, preamp_powerup, preamp_noise,
        preamp_loop, and the planted fault
      - 9, 3, 3, 3, 3, 3 and 3
      - under 1.5 min
-     - 10
+     - about 10
 
-The runs add up to about 593 minutes, so 8 cores cannot finish in less
-than 74. signoff started record and preamp_thd first, beside two test runs;
-the other test runs followed as cores came free, and the last of them started
-60 minutes in and ended 81 minutes in. The shorter THD record saved about 65
-CPU minutes, but the test runs took a few minutes longer each than in the
-run of 9b586e3, so the whole run is only 7 minutes shorter.
+The runs add up to about 694 minutes, so 8 cores cannot finish in less than
+87. The gear setting of preamp_thd adds about 90 CPU minutes against the run
+of 7a6f478.
 
-The runs before: 9b586e3 took 90 minutes (620 CPU minutes, THD over 5 ms),
-f4f5e32 85 minutes, and e883b97 at the tight setting throughout 113 minutes.
+The runs before: 7a6f478 took 83 minutes (593 CPU minutes, preamp_thd at
+trapezoidal), 9b586e3 90 minutes, f4f5e32 85 minutes, and e883b97 at the
+tight setting throughout 113 minutes. The landing of d3d62bc passed CI in
+4251 s.
 
 The 45-minute bound is not met and stands on ``signoff/pending``
-(ci-time). The test runs set it: at 18 to 21 minutes each, the 19 of them
-alone need 50 minutes of 8 cores, and no setting that we tried makes a
-channel run cheaper without stopping it (see above).
+(ci-time). The test runs set most of it: at 18 to 22 minutes each, the 19
+of them alone need 50 minutes of 8 cores, and no setting that we tried
+makes a channel run cheaper without stopping it (see above).
