@@ -34,6 +34,10 @@ xib2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmux out vcm vcm vcm 0 0 sp sn tst tstb rst rstb vdd 0 testmux
 xsmp sp sum vcm vrefp vrefn 0 vdd vdd 0 vdd 0 0 vdd vdd 0 sampler
 
+* trtol 1 (against the default 7): with the 10 pF lag well the supply ramp at ss_cold
+* stopped at 51 us ("timestep too small" at vdd) on the default truncation-error margin,
+* under gear and trap alike; a 0.1 us step limit ran past it (doc/failures/powerup_stop.rst).
+.option trtol=1
 .control
 save v(out) v(xdut.nnon) v(xdut.ninv)
 let tramp = 10e-6

@@ -72,8 +72,9 @@ xcfinv5 fbk ninv cap_cmim w=7.63u l=7.63u
 xcfinv6 fbk ninv cap_cmim w=7.63u l=7.63u
 
 * reservoir on out
-xcres1 out vss cap_cmim w=57.74u l=57.74u ; 5 pF
-xcres2 out vss cap_cmim w=57.74u l=57.74u
+* A thin-oxide NMOS in place of MIM: 11 fF/um2 against 1.5, and it stays inverted over out's
+* whole swing (over 8 pF at 0.3 V at ss_cold).
+xcres out vss vss vss sg13_lv_nmos w=100u l=10u ng=10 ad=15p as=18p pd=106u ps=127.2u ; 10 pF
 
 * level shifter, twin of the vbin follower
 xmls1 vdd fbk ls vss sg13_lv_nmos w=20u l=1u ng=4 ad=3p as=4.5p pd=21.2u ps=31.8u ; same density as the vbin follower
@@ -165,16 +166,18 @@ xcw4 x vss cparasitic c=10f
 * before, so gain and noise keep their values and f_low falls by about a fifth. Only the lower eight are in
 * the lag well: they take half the drop but sit closest to x, so their sources and
 * drains forward bias the well least (about an eighth of the chain's junction current).
-xwl1 ls vpr wr1 ls sg13_lv_pmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; 0.43 GOhm at tt on vpr, tracks the chains over corners
-xwl2 wr1 vpr wr2 ls sg13_lv_pmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; six in series: 2.6 GOhm at tt, 11.6 at ss_cold
-xwl3 wr2 vpr wr3 ls sg13_lv_pmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; own n-well on ls, so the well sinks
-xwl4 wr3 vpr wr4 ls sg13_lv_pmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; the junction current at power-up
-xwl5 wr4 vpr wr5 ls sg13_lv_pmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-xwl6 wr5 vpr wl ls sg13_lv_pmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-xcwl1 wl x cap_cmim w=57.74u l=57.74u ; 30 pF in six Cin units, pole 0.5 to 3.3 Hz under f_low, no peaking
+xwl1 ls vpr wr1 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u ; 12 in series of 0.2u/30u: about 7.8 GOhm at tt on vpr, scaled by width from 6 x 0.3u/30u (2.6)
+xwl2 wr1 vpr wr2 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u ; narrower and longer chain for the same pole with a third of the MIM (R19)
+xwl3 wr2 vpr wr3 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u ; own n-well on ls, so the well sinks
+xwl4 wr3 vpr wr4 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u ; the junction current at power-up
+xwl5 wr4 vpr wr5 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u ; gate current of the twelve to vpr flows through the chain and sets wl under ls:
+xwl6 wr5 vpr wr6 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u ; 72 um2 of gate put out 6.7 mV off at tt, 162 um2 (18 x 0.3u) 11.4 mV
+xwl7 wr6 vpr wr7 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u
+xwl8 wr7 vpr wr8 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u
+xwl9 wr8 vpr wr9 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u
+xwl10 wr9 vpr wr10 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u
+xwl11 wr10 vpr wr11 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u
+xwl12 wr11 vpr wl ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u
+xcwl1 wl x cap_cmim w=57.74u l=57.74u ; 10 pF in two Cin units, pole near 2 Hz at tt as with 30 pF before
 xcwl2 wl x cap_cmim w=57.74u l=57.74u
-xcwl3 wl x cap_cmim w=57.74u l=57.74u
-xcwl4 wl x cap_cmim w=57.74u l=57.74u
-xcwl5 wl x cap_cmim w=57.74u l=57.74u
-xcwl6 wl x cap_cmim w=57.74u l=57.74u
 .ends preamp_core
