@@ -17,6 +17,7 @@ deps:
 
 include mk/rtl.mk
 include mk/crossings.mk
+include mk/recovery.mk
 
 # Measurement scripts and logic
 test: deps rtl

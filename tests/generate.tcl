@@ -94,3 +94,13 @@ proc generate::analog {path vdd period count function} {
     }
     close $handle
 }
+
+# Single vector
+# wrdata writes one time column and one value column for a single vector.
+proc generate::trace {path times function} {
+    set handle [open $path w]
+    foreach t $times {
+        puts $handle [format "%.9e %.9e" $t [$function $t]]
+    }
+    close $handle
+}

@@ -266,6 +266,94 @@ set removed [measure::thd_db [measure::remove_drift $values 4 5 4] 4 5]
 expect_value thd_periodic_plain $plain -60.1 -59.9
 expect_value thd_periodic_unchanged [expr {abs($removed - $plain)}] 0.0 0.1
 
+# Overload recovery records
+# out sits at 0.6 V, rails at 1.19 V during the step from 5 to 6 ms with 1 us
+# edges, and then returns from 0.3 V away with a time constant tau. It is
+# back within a band b of 0.6 V at tau ln(0.3 / b) after the step's end,
+# 68.02 ms for 10 mV and 114.08 ms for 1 mV at tau = 20 ms.
+set recovery_sign -1.0
+set recovery_tau 20e-3
+set recovery_bump 0.0
+set recovery_slope 0.0
+proc recovery_out {t} {
+    global recovery_sign recovery_tau recovery_bump recovery_slope
+    set low [expr {0.6 + 0.3 * $recovery_sign}]
+    if {$t <= 5e-3} {
+        return [expr {0.6 + $recovery_slope * ($t - 5e-3)}]
+    }
+    if {$t < 5.001e-3} {
+        return [expr {0.6 + 0.59 * ($t - 5e-3) / 1e-6}]
+    }
+    if {$t <= 6e-3} {
+        return 1.19
+    }
+    if {$t < 6.001e-3} {
+        return [expr {1.19 + ($low - 1.19) * ($t - 6e-3) / 1e-6}]
+    }
+
+    # a triangle of height recovery_bump from 200 to 220 ms after the step
+    set after [expr {$t - 6.001e-3}]
+    set bump [expr {max(0.0, 1.0 - abs($after - 0.21) / 0.01) * $recovery_bump}]
+    return [expr {0.6 + 0.3 * $recovery_sign * exp(-$after / $recovery_tau) + $bump}]
+}
+
+# A point every 50 us up to length, and the step's corners
+proc recovery_record {sign tau bump slope length folder} {
+    global recovery_sign recovery_tau recovery_bump recovery_slope
+    set recovery_sign $sign
+    set recovery_tau $tau
+    set recovery_bump $bump
+    set recovery_slope $slope
+    set times {5e-3 5.001e-3 6e-3 6.001e-3}
+    for {set k 0} {$k * 50e-6 <= $length} {incr k} {
+        lappend times [expr {$k * 50e-6}]
+    }
+    set times [lsort -real -unique [lmap t $times {format %.9e $t}]]
+    generate::trace [file join $folder recovery.txt] $times recovery_out
+    set recovery_bump 0.0
+    set recovery_slope 0.0
+}
+
+# A record written by hand, with one line replaced when line is given
+proc recovery_case {name line folder} {
+    global root
+    set handle [open [file join $root tests cases $name] r]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    if {$line ne ""} {
+        lset lines 4 $line
+    }
+    set handle [open [file join $folder recovery.txt] w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+expect_figure recovery_falling_wide recovery.tcl {recovery_record -1.0 20e-3 0.0 0.0 0.5} {} {} recovery_10mv_ms 67.95 68.10
+expect_figure recovery_falling_narrow recovery.tcl {recovery_record -1.0 20e-3 0.0 0.0 0.5} {} {} recovery_1mv_ms 114.00 114.15
+expect_figure recovery_rising_wide recovery.tcl {recovery_record 1.0 20e-3 0.0 0.0 0.5} {} {} recovery_10mv_ms 67.95 68.10
+expect_figure recovery_rising_narrow recovery.tcl {recovery_record 1.0 20e-3 0.0 0.0 0.5} {} {} recovery_1mv_ms 114.00 114.15
+expect_figure recovery_level recovery.tcl {recovery_record -1.0 20e-3 0.0 0.0 0.5} {} {} out_before_v 0.59999 0.60001
+
+# A 5 mV bump after the return leaves the 1 mV band until 218 ms after the
+# step, and the 10 mV band not at all.
+expect_figure recovery_bump_wide recovery.tcl {recovery_record -1.0 20e-3 5e-3 0.0 0.5} {} {} recovery_10mv_ms 67.95 68.10
+expect_figure recovery_bump_narrow recovery.tcl {recovery_record -1.0 20e-3 5e-3 0.0 0.5} {} {} recovery_1mv_ms 217.90 218.10
+
+# tests/cases/recovery_linear.txt returns at 5 mV/ms from 7 ms to 107 ms
+expect_figure recovery_linear_wide recovery.tcl {recovery_case recovery_linear.txt ""} {} {} recovery_10mv_ms 98.99 99.01
+expect_figure recovery_linear_narrow recovery.tcl {recovery_case recovery_linear.txt ""} {} {} recovery_1mv_ms 100.79 100.81
+
+expect_failure recovery_never_settles recovery.tcl {recovery_record -1.0 1.0 0.0 0.0 0.5} {} {} recovery_1mv_ms
+expect_failure recovery_settles_at_end recovery.tcl {recovery_record -1.0 20e-3 0.0 0.0 0.2} {} {} recovery_1mv_ms
+expect_failure recovery_no_step recovery.tcl {recovery_record -1.0 20e-3 0.0 0.0 0.5} {-start 1e-3 -end 2e-3} {} recovery_10mv_ms
+expect_failure recovery_drifting_start recovery.tcl {recovery_record -1.0 20e-3 0.0 0.2 0.5} {} {} recovery_10mv_ms
+expect_failure recovery_ends_in_step recovery.tcl {recovery_record -1.0 20e-3 0.0 0.0 5.5e-3} {} {} recovery_10mv_ms
+expect_failure recovery_missing_file recovery.tcl {list} {} {} recovery_10mv_ms
+expect_failure recovery_garbled_text recovery.tcl {recovery_case recovery_linear.txt "6.000e-03 1.19O"} {} {} recovery_10mv_ms
+expect_failure recovery_garbled_columns recovery.tcl {recovery_case recovery_linear.txt "6.000e-03 1.190 6.000e-03 0.0"} {} {} recovery_10mv_ms
+expect_failure recovery_end_before_start recovery.tcl {recovery_case recovery_linear.txt ""} {-start 6e-3 -end 5e-3} {} recovery_10mv_ms
+expect_failure recovery_bad_option recovery.tcl {recovery_case recovery_linear.txt ""} {-end soon} {} recovery_10mv_ms
+
 # Channel transient runner
 # A stand-in for ngspice answers each case; the runner must take the fast
 # run's figures, fall back to the header's setting only on a stop, and

@@ -1,0 +1,51 @@
+preamp overload recovery: 10 mV electrode step of 1 ms from the operating point
+
+* supplies and references
+vsup vdd 0 {vdd}
+vcmsrc vcmsrc 0 {vcm}
+rcm vcmsrc vcm 100
+ccm vcm 0 100n
+vrefp vrefp 0 {vcm+vref/2}
+vrefn vrefn 0 {vcm-vref/2}
+vsum sum 0 0.6
+
+* electrode model, 10 mV from 5 ms to 6 ms with 1 us edges
+* The node names follow preamp_ac, whose settled levels are this deck's nodesets.
+vel elsrc 0 pwl(0 0 5m 0 5.001m 10m 6m 10m 6.001m 0)
+rel elsrc e1 10k
+cel e1 elec 1n
+rhel e1 elec 1T
+vref refsrc 0 0
+rref refsrc e2 10k
+cref e2 refp 1n
+rhref e2 refp 1T
+
+xdut elec refp out out vcm ib1 ib2 vdd 0 preamp_core
+
+.option pivtol=1e-20 pivrel=1e-8 itl1=20000 gminsteps=100
+
+* OTA reference diodes
+xib1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+xib2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+
+* modulator input in the sampling phase
+xmux out vcm vcm vcm 0 0 sp sn tst tstb rst rstb vdd 0 testmux
+xsmp sp sum vcm vrefp vrefn 0 vdd vdd 0 vdd 0 0 vdd vdd 0 sampler
+
+.control
+save v(out)
+tran 10u 0.806 0 100u
+let end_time = time[length(time) - 1]
+if end_time < 0.8
+  echo "preamp_recovery: transient stopped at $&end_time s"
+  quit 1
+end
+let out_start = v(out)[0]
+let out_err = abs(out_start - 0.6)
+if out_err > 0.05
+  echo "preamp_recovery: out starts at $&out_start V, the operating point is off"
+  quit 1
+end
+wrdata recovery.txt v(out)
+.endc
+.end
