@@ -25,6 +25,25 @@ rclock clocksource clk 50
 rbit bitsource bit 1k
 rbitb bitbsource bitb 1k
 
+* integ1's phases, 0.5 ns edges through 200 Ohm
+* Each source crosses half supply where clockgen's phase did, at the delays after the
+* clock edges (50% points) printed by `signoff sim sweeps/clockgen_timing.toml
+* clockgen_timing --corner tt --samples 0` at commit 8d93a25. The same delays serve
+* every corner, because clockgen itself is judged in record and test.
+.param period=976.5625n clockrise=489.28125n clockfall=977.5625n edge=0.5n
+vp1e p1esource 0 pulse({vdd} 0 {clockrise + 10.562n - edge/2} {edge} {edge} {clockfall + 20.701n - clockrise - 10.562n - edge} {period})
+vp1eb p1ebsource 0 pulse(0 {vdd} {clockrise + 10.641n - edge/2} {edge} {edge} {clockfall + 20.819n - clockrise - 10.641n - edge} {period})
+vp1 p1source 0 pulse({vdd} 0 {clockrise + 15.435n - edge/2} {edge} {edge} {clockfall + 25.021n - clockrise - 15.435n - edge} {period})
+vp1b p1bsource 0 pulse(0 {vdd} {clockrise + 15.495n - edge/2} {edge} {edge} {clockfall + 25.107n - clockrise - 15.495n - edge} {period})
+vp2 p2source 0 pulse(0 {vdd} {clockrise + 25.559n - edge/2} {edge} {edge} {clockfall + 10.509n - clockrise - 25.559n - edge} {period})
+vp2b p2bsource 0 pulse({vdd} 0 {clockrise + 25.623n - edge/2} {edge} {edge} {clockfall + 10.522n - clockrise - 25.623n - edge} {period})
+rp1e p1esource p1e 200
+rp1eb p1ebsource p1eb 200
+rp1 p1source p1 200
+rp1b p1bsource p1b 200
+rp2 p2source p2 200
+rp2b p2bsource p2b 200
+
 * electrode model, 1 mV at 1 kHz
 * The node between Ce and Cin has no DC path, so 1 TOhm across each Ce
 * gives the operating point one; it is far above Ce's impedance at 1 kHz.
@@ -50,7 +69,6 @@ xib1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xib2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
 
 * modulator input: selector in recording mode, both integ1 branches
-xclock clk p1 p1b p1e p1eb p2 p2b cmp vdd 0 clockgen
 xmux out vcm vcm vcm 0 0 sp sn tst tstb rst rstb vdd 0 testmux
 xsamplep sp sum vcm vrefp vrefn bit bitb p1 p1b p1e p1eb p2 p2b vdd 0 sampler side=31.55u wsw=6u
 xsamplen sn sumn vcm vrefn vrefp bit bitb p1 p1b p1e p1eb p2 p2b vdd 0 sampler side=31.55u wsw=6u
