@@ -9,9 +9,11 @@ vrefp vrefp 0 {vcm+vref/2}
 vrefn vrefn 0 {vcm-vref/2}
 vsum sum 0 0.6
 
-* electrode model, 10 mV from 5 ms to 6 ms with 1 us edges
+* electrode model, 10 mV from 100 ms to 101 ms with 1 us edges
+* The step waits 100 ms: from the operating point out still drifted by 0.27 mV
+* over the first 5 ms at tt.
 * The node names follow preamp_ac, whose settled levels are this deck's nodesets.
-vel elsrc 0 pwl(0 0 5m 0 5.001m 10m 6m 10m 6.001m 0)
+vel elsrc 0 pwl(0 0 100m 0 100.001m 10m 101m 10m 101.001m 0)
 rel elsrc e1 10k
 cel e1 elec 1n
 rhel e1 elec 1T
@@ -23,6 +25,10 @@ rhref e2 refp 1T
 xdut elec refp out out vcm ib1 ib2 vdd 0 preamp_core
 
 .option pivtol=1e-20 pivrel=1e-8 itl1=20000 gminsteps=100
+* reltol 1e-5 against the header's 1e-4. out still wanders by a few tenths of a mV
+* before the step at either setting and with a 20 us step limit; abstol 1e-15 stopped
+* the operating point (doc/preamp.rst, Overload recovery).
+.option reltol=1e-5
 
 * OTA reference diodes
 xib1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
@@ -34,9 +40,9 @@ xsmp sp sum vcm vrefp vrefn 0 vdd vdd 0 vdd 0 0 vdd vdd 0 sampler
 
 .control
 save v(out)
-tran 10u 0.806 0 100u
+tran 10u 0.901 0 100u
 let end_time = time[length(time) - 1]
-if end_time < 0.8
+if end_time < 0.9
   echo "preamp_recovery: transient stopped at $&end_time s"
   quit 1
 end

@@ -21,8 +21,7 @@ recovery: deps
 	    --samples 0 -j $(RECOVERY_JOBS) --out $(RECOVERY_DIR)/runs; } > $(RECOVERY_DIR)/log.txt 2>&1; \
 	status=$$?; cat $(RECOVERY_DIR)/log.txt; \
 	for corner in $$(echo $(RECOVERY_CORNERS) | tr , ' '); do \
-	  file=$(RECOVERY_DIR)/runs/spec/preamp_recovery/$$corner/post.txt; \
-	  if [ -f $$file ] && grep -q '^recovery_1mv_ms = ' $$file; then \
-	    sed "s/^/$$corner: /" $$file; \
+	  line=$$(grep "^preamp_recovery $$corner: .*recovery_1mv_ms=" $(RECOVERY_DIR)/log.txt); \
+	  if [ -n "$$line" ]; then echo "$$line"; \
 	  else echo "recovery: no figures at $$corner"; status=1; fi; \
 	done; exit $$status

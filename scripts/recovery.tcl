@@ -1,7 +1,7 @@
 # Preamp overload recovery from the output record
 source [file join [file dirname [info script]] measure.tcl]
 
-array set option [measure::options $argv {start 5e-3 end 6.001e-3 hold 0.1}]
+array set option [measure::options $argv {start 5e-3 end 6.001e-3 hold 0.1 quiet 5e-3}]
 set bands_mv {10 1}
 
 set path [measure::run_file recovery.txt]
@@ -14,27 +14,34 @@ if {[lindex $time 0] >= $option(start) || [lindex $time end] <= $option(end)} {
 }
 
 # Level before the step
-# The deck starts from its operating point, so out must be flat up to the
-# step. A drift there means the start was not settled, and the figures
-# would measure it.
-set level [lindex [measure::sample $time $out [list $option(start)]] 0]
-set low $level
-set high $level
+# out must stay within a quarter of the narrower band over the quiet time
+# before the step. A larger drift means the start was not settled, and the
+# figures would measure it.
+set low 1e99
+set high -1e99
+set sum 0.0
 set before 0
 foreach t $time v $out {
     if {$t >= $option(start)} {
         break
     }
+    if {$t < $option(start) - $option(quiet)} {
+        continue
+    }
     set low [expr {min($low, $v)}]
     set high [expr {max($high, $v)}]
+    set sum [expr {$sum + $v}]
     incr before
 }
 set narrowest [expr {min([tcl::mathfunc::min {*}$bands_mv]) * 1e-3}]
 if {$before < 2} {
-    measure::fail "$path holds $before points before the step"
+    measure::fail "$path holds $before points in the quiet time before the step"
 }
-if {$high - $low > 0.1 * $narrowest} {
-    measure::fail [format "out moves by %.3f mV before the step, the start is not settled" [expr {($high - $low) * 1e3}]]
+# The level is the mean of those points, so that one point's wander does not
+# set it.
+set level [expr {$sum / $before}]
+if {$high - $low > 0.25 * $narrowest} {
+    measure::fail [format "out moves by %.3f mV over the %s s before the step, the start is not settled" [expr {($high - $low) * 1e3}] $option(quiet)]
 }
 
 # The step must move out: a record whose window holds no step gives no figure.

@@ -347,6 +347,9 @@ expect_failure recovery_never_settles recovery.tcl {recovery_record -1.0 1.0 0.0
 expect_failure recovery_settles_at_end recovery.tcl {recovery_record -1.0 20e-3 0.0 0.0 0.2} {} {} recovery_1mv_ms
 expect_failure recovery_no_step recovery.tcl {recovery_record -1.0 20e-3 0.0 0.0 0.5} {-start 1e-3 -end 2e-3} {} recovery_10mv_ms
 expect_failure recovery_drifting_start recovery.tcl {recovery_record -1.0 20e-3 0.0 0.2 0.5} {} {} recovery_10mv_ms
+# The same drift of 0.2 V/s moves out by 0.2 mV over a quiet time of 1 ms, under
+# the quarter of the 1 mV band, and the level is the mean over that time.
+expect_figure recovery_drift_before_quiet recovery.tcl {recovery_record -1.0 20e-3 0.0 0.2 0.5} {-quiet 1e-3} {} recovery_10mv_ms 67.7 68.4
 expect_failure recovery_ends_in_step recovery.tcl {recovery_record -1.0 20e-3 0.0 0.0 5.5e-3} {} {} recovery_10mv_ms
 expect_failure recovery_missing_file recovery.tcl {list} {} {} recovery_10mv_ms
 expect_failure recovery_garbled_text recovery.tcl {recovery_case recovery_linear.txt "6.000e-03 1.19O"} {} {} recovery_10mv_ms
