@@ -28,8 +28,8 @@ rbitb bitbsource bitb 1k
 * integ1's phases, 0.5 ns edges through 200 Ohm
 * Each source crosses half supply where clockgen's phase did, at the delays after the
 * clock edges (50% points) printed by `signoff sim sweeps/clockgen_timing.toml
-* clockgen_timing --corner tt --samples 0` at commit 8d93a25. The same delays serve
-* every corner, because clockgen itself is judged in record and test.
+* clockgen_timing --corner tt --samples 0` at commit 8d93a25 (the same at b9b04e7).
+* The same delays serve every corner; clockgen itself runs in record and test.
 .param period=976.5625n clockrise=489.28125n clockfall=977.5625n edge=0.5n
 vp1e p1esource 0 pulse({vdd} 0 {clockrise + 10.562n - edge/2} {edge} {edge} {clockfall + 20.701n - clockrise - 10.562n - edge} {period})
 vp1eb p1ebsource 0 pulse(0 {vdd} {clockrise + 10.641n - edge/2} {edge} {edge} {clockfall + 20.819n - clockrise - 10.641n - edge} {period})

@@ -166,6 +166,36 @@ same cells, more than the 0.5 dB that we aim for, and every figure stays
 at least 5.5 dB inside the row. It costs about 45 CPU minutes a run against
 about 20, so the three runs add about 75 CPU minutes to a whole CI run.
 
+THD on bench phases
+-------------------
+preamp_thd now drives integ1's input branch from six bench phases (0.5 ns
+edges through 200 Ohm), timed from ``signoff sim sweeps/clockgen_timing.toml
+clockgen_timing --corner tt``, in place of the transistor clockgen
+(design-review R21). Both decks were run once at each corner outside CI, on
+the cells of be7c054 (the cells of 61e64d2 and the lock), with ``signoff sim
+signoff/channel.toml preamp_thd --corner CORNER --samples 0 -j 1`` on the
+deck of be7c054 (clockgen) and of b9b04e7 (bench phases), at the deck's
+gear setting (reltol 1e-3, trtol 7). CPU minutes are user time from
+``/usr/bin/time``; the six runs ran at once, on 8 cores with one to three
+short runs beside them, so each took longer than it would alone:
+
+==================================  ==========  ==========  ==========
+Deck                                tt          ss_cold     ff_hot
+==================================  ==========  ==========  ==========
+clockgen in the deck (be7c054)      -65.51 dB   -71.31 dB   -78.54 dB
+                                    50.2 min    44.6 min    51.8 min
+bench phases (b9b04e7)              -65.76 dB   -71.60 dB   -81.14 dB
+                                    21.2 min    20.2 min    21.9 min
+==================================  ==========  ==========  ==========
+
+The bench phases cut a run to about 42% of its CPU time. tt and ss_cold
+read within 0.3 dB of the deck with clockgen. ff_hot reads 2.6 dB lower.
+Its bench phases keep the tt timing where clockgen's move with the corner;
+no run with ff_hot timing was made to show that this is the cause. Every
+figure stays over 5 dB inside the row. clockgen stays in record and test,
+whose rows judge the channel with it; its timing at each corner has no row
+yet (design-review R24).
+
 Latest whole run
 ----------------
 

@@ -183,8 +183,9 @@ finding stands on ``signoff/pending``.
      - A large electrode step blinds the channel for tens of milliseconds.
      - medium
      - Not fixed. The specification has no recovery row, and an
-       artifact-recovery mode is work beyond it.
-     - None.
+       artifact-recovery mode is work beyond it. The recovery is recorded
+       at three corners (R22).
+     - ``make recovery`` (R22).
    * - R17
      - The gain and upper corner depend on the electrode's series
        capacitance.
@@ -207,6 +208,53 @@ finding stands on ``signoff/pending``.
        that we tried runs without stops (``doc/ci_time.rst``).
      - CI's recorded wall time in ``doc/ci_time.rst``; listed on
        ``signoff/pending``.
+   * - R19
+     - The drawn core cannot pass DRC: MIM.gR of the kit's recommended rules
+       fails a cell with over 174,800 um2 of MIM, and the core held about
+       198,000.
+     - high
+     - Fixed in the schematic. Cc is 4 pF (phase margin 109 deg at ss_cold
+       against 55), Cres is a 10 pF thin-oxide NMOS, and the lag well's
+       30 pF became 10 pF with twelve 0.2 um / 30 um elements for the same
+       pole. Noise rose at no corner (3.8043, 3.1225 and 4.9738 uVrms
+       against 3.8046, 3.1234 and 4.9748), and every other preamp row held
+       at tt, ss_cold and ff_hot (``doc/preamp.rst``;
+       ``doc/failures/lag_well_mim.rst``, ``doc/failures/powerup_stop.rst``).
+       Cin did not grow.
+     - The preamp rows of ``signoff run signoff/channel.toml`` at every
+       corner; the DRC of the drawn core, once it is drawn (drawn-core on
+       ``signoff/pending``).
+   * - R21
+     - clockgen sets half the cost of a channel run, and preamp_thd carried
+       it.
+     - high
+     - Fixed for preamp_thd: its sampling load takes six bench phases with
+       0.5 ns edges through 200 Ohm, timed from a clockgen run at tt
+       (``sweeps/clockgen_timing.toml``), and clockgen left its cell list.
+       record and test keep the transistor clockgen; a clockgen with fewer
+       events in series is not built.
+     - ``preamp_thd``, ``record`` and ``test`` at every corner, and the
+       side-by-side CPU table in ``doc/ci_time.rst``.
+   * - R22
+     - The lag well slows the overload recovery.
+     - medium
+     - Recorded, not fixed; the specification has no row. ``make recovery``
+       runs a 10 mV, 1 ms electrode step at tt, ss_cold and ff_hot and
+       prints the times back within 10 mV and 1 mV: 62.9 and 107.9 ms at
+       tt, 386.8 and 663.4 ms at ss_cold, 30.8 and 46.2 ms at ff_hot
+       (commit fc45d2b).
+     - ``make recovery``, with its figures in ``doc/preamp.rst``; its
+       measurement script by the recovery cases of ``tests/run.tcl``.
+   * - R23
+     - MIM dummies and the modulator count against MIM.gR.
+     - high
+     - Core fixed in the schematic, channel not. The core with its planned
+       dummies (18 Cf-size MIM dummies round the Cf array, metal-only
+       dummies at the Cin edges) holds 171,107 um2. The modulator adds
+       11,989, so the channel holds 183,096, over the rule for a chip; Cin
+       cannot shrink and Cc, the lag and Cf hold their figures only as MIM.
+     - The MIM table in ``doc/preamp.rst``; the DRC of the drawn core once
+       it is drawn; mim-channel on ``signoff/pending``.
    * - W1
      - Input noise at ff_hot is 4.97 uVrms against 4. The reviewer's kit runs
        put most of the pair's gate current in gate-drain tunnelling, which
@@ -234,22 +282,22 @@ finding stands on ``signoff/pending``.
      - medium
      - The description and the cell's comments now give the pole and the
        fall of f_low. No peaking (0.005 dB at most below 1 kHz), and the
-       ss_cold power-up reads 814 ms against the own row's 1000 ms.
+       ss_cold power-up read 814 ms against the own row's 1000 ms. The lag
+       is now 10 pF with three times the resistance (R19), f_low 13.48 Hz
+       at tt, and the ss_cold power-up reads 903 ms.
      - ``preamp_ac`` (f_low_hz) and ``preamp_powerup`` at every corner.
    * - W4
      - The preamp holds about 198,000 um2 of MIM, over the kit's recommended
        174,800 um2 for a chip (MIM.gR); the lag adds 20,000 um2.
      - medium
-     - Not fixed, and listed on ``signoff/pending`` as mim-area. MIM.gR is a
-       recommended rule for a whole chip, and Cin alone takes 160,000 um2.
-       A lag of 10 pF with three times the resistance keeps its pole, but
-       triples the well's drop from its junction current.
-     - None yet; the drawn core's DRC does not check MIM.gR.
+     - Fixed for the core as R19 and R23: 171,107 um2 with its planned
+       dummies. The channel's 183,096 stays on ``signoff/pending`` as
+       mim-channel.
+     - As R19 and R23.
    * - W5
      - Cc (16 pF) and Cres (10 pF) would break the 5,625 um2 limit of one
        MIM device if each were drawn as one.
      - low
-     - No fault. Each is two units in the cells (8 pF of 73 um square, and
-       5 pF of 57.74 um square).
+     - No fault. Cc is now one 4 pF unit of 51.6 um square (2,663 um2), and
+       Cres a MOS capacitor with no MIM.
      - The drawn core's DRC, once it is drawn.
-

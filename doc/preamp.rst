@@ -20,9 +20,13 @@ preamp_ota is a two-stage OTA. The first stage is a PMOS input pair of
 500 um / 1 um in 100 fingers each (weak inversion, gm/Id near 29, Cgg
 1.9 pF) on a 20 uA tail, with PMOS cascodes and a wide-swing NMOS cascode
 mirror of long devices (40 um / 20 um). The second stage is an NMOS common
-source with a 16 uA PMOS load. Miller compensation is 16 pF of MIM with an
-rppd nulling resistor. Cres, 10 pF of MIM on out, takes the charge that Cs1
-of the modulator's first integrator kicks onto out at each sampling edge.
+source with a 16 uA PMOS load. Miller compensation is 4 pF of MIM (one
+unit of 51.6 um) with an rppd nulling resistor; with 16 pF the phase margin
+was 95 deg, with 4 pF it is 109 to 117 deg against the 55 of its row.
+Cres, 10 pF on out, takes the charge that Cs1 of the modulator's first
+integrator kicks onto out at each sampling edge. It is a thin-oxide NMOS
+(100 um / 10 um in ten fingers, source, drain and body on vss) rather than
+MIM: about 11 fF/um2 against 1.5, inverted over out's whole swing.
 
 The non-inverting input nnon couples to inp through Cin, 24 MIM units of
 5 pF (120 pF), and has Cf (six units of 87 fF, 522 fF) to vcm. The inverting
@@ -56,12 +60,15 @@ Wells of the inverting chain
 ----------------------------
 The upper 16 elements of the inverting chain (from ninv down) share an
 n-well on x. The lower eight, which connect to x, sit in a separate n-well,
-the lag well wl. wl reaches ls through six PMOS elements of 0.3 um / 30 um
-in series with their gates on vpr (about 2.6 GOhm at tt, 11.6 GOhm at
-ss_cold and 1.6 GOhm at ff_hot in all), in an n-well of their own on ls, and
-reaches x through 30 pF of MIM (six Cin units). The lag's pole sits at 2.0 Hz
-at tt, 0.46 Hz at ss_cold and 3.3 Hz at ff_hot, 7 to 9 times under the
-high-pass corner.
+the lag well wl. wl reaches ls through twelve PMOS elements of
+0.2 um / 30 um in series with their gates on vpr, in an n-well of their own
+on ls, and reaches x through 10 pF of MIM (two Cin units). The chain stands
+in for the earlier six elements of 0.3 um / 30 um on 30 pF (about 2.6 GOhm
+at tt, pole at 2.0 Hz): three times the resistance on a third of the
+capacitance keeps the pole, and f_low moved from 13.46 to 13.48 Hz at tt.
+The lag elements' gate current to vpr flows through the chain and sets wl
+a few mV under ls, which moves out by the same few mV
+(doc/failures/lag_well_mim.rst).
 
 Why: at DC the feedback reaches ninv only as a current through the chain,
 while ninv sees its own chain as a conductance G_self of at least Ig / UT.
@@ -92,7 +99,25 @@ From a supply ramp of 10 us from zero, the inputs come within 5 mV and out
 within 10 mV of their final levels in the project's row preamp_settling
 (at most 1000 ms).
 
-Figures of a copy of the cells with the lag (runner of commit 97d1874,
+Figures of the cells of commit 95f3079 (the core under MIM.gR), from
+``signoff sim signoff/channel.toml BENCH --corner tt,ss_cold,ff_hot
+--samples 0`` on a scratch copy of that working tree, and ``--samples 20``
+at tt for the offset:
+
+==============================  ==========  ==========  ==========
+Figure                          tt          ss_cold     ff_hot
+==============================  ==========  ==========  ==========
+worst |out - vcm|, 20 samples   20.25 mV    not run     not run
+nominal out - vcm               6.7 mV      7.2 mV      -15.6 mV
+gain_db                         46.01       45.91       45.83
+f_high_khz                      44.1        35.9        55.3
+f_low_hz                        13.48       3.99        29.15
+vn_uvrms                        3.8043      3.1225      4.9738
+pm_deg                          112.0       108.7       116.8
+start_ms (trtol 1)              210         903         90
+==============================  ==========  ==========  ==========
+
+Earlier, figures of a copy of the cells with the lag (runner of commit 97d1874,
 ``signoff sim signoff/channel.toml BENCH --corner tt,ss_cold,ff_hot``, 20
 mismatch samples at each corner for the offset; the table in
 ``doc/failures/preamp_offset_routes.rst``):
@@ -111,6 +136,37 @@ start_ms                        207         814         93
 Without the lag the same runs gave 65.1, 74.6 and 57.5 mV of worst offset,
 f_low 16.8, 4.9 and 33.6 Hz and start-up 196, 574 and 82 ms.
 
+Overload recovery
+-----------------
+``make recovery`` drives a 10 mV step of 1 ms through the electrode model,
+100 ms after the deck starts from the settled operating point
+(``benches/preamp_recovery.sp``, ``sweeps/recovery.toml``), and
+``scripts/recovery.tcl`` gives the time from the step's end until out stays
+within 10 mV and within 1 mV of its level before the step. That level is the
+mean of out over the 10 ms before the step. The specification has no row
+for it, so nothing is judged. At 46 dB the step asks for about 2 V, so out
+runs to the supply during the step (1.199, 1.083 and 1.296 V at tt, ss_cold
+and ff_hot); after the step's end it falls to 0.254, 0.365 and 0.135 V and
+comes back on the high-pass corner and the lag.
+
+``make recovery`` at commit fc45d2b (schematic, no mismatch):
+
+==============================  ==========  ==========  ==========
+Figure                          tt          ss_cold     ff_hot
+==============================  ==========  ==========  ==========
+out before the step             0.60637 V   0.60668 V   0.58417 V
+back within 10 mV               62.9 ms     386.8 ms    30.8 ms
+back within 1 mV                107.9 ms    663.4 ms    46.2 ms
+==============================  ==========  ==========  ==========
+
+ss_cold is slowest because its high-pass corner (4.0 Hz) and lag pole
+(about 0.5 Hz) are lowest. Before the step out wanders by a few tenths of a
+mV in the deck (up to 0.7 mV from its first point over the first 100 ms at
+tt, 0.11 mV over the last 10 ms), at reltol 1e-5 and at 1e-4 and with a
+20 us step limit alike, so the 1 mV figure is uncertain by tens of ms at tt:
+runs that differed only in these settings gave 82.5, 83.4 and 106.4 ms
+there, and 63.3 to 63.4 ms for 10 mV.
+
 What it is loaded with
 ----------------------
 out drives the modulator's testmux (four transmission gates) and, in
@@ -125,8 +181,30 @@ signoff wrote, read by ``scripts/thd.tcl``).
 
 Layout budget
 -------------
-The preamp holds about 198,000 um2 of MIM (Cin 240 pF, lag 30 pF, Cc 16 pF,
-Cres 10 pF and Cf), over the kit's recommended total of 174,800 um2 of MIM
-for a chip (rule MIM.gR). Without the lag it was about 178,000 um2. Every MIM
-device stays under the 5,625 um2 limit of one device (rule MIM.g), because
-Cc and Cres are drawn in two units each.
+Rule MIM.gR of the kit's recommended rules fails a cell with more than
+174,800 um2 of MIM, dummies included. The MIM of preamp_core with
+preamp_ota, from the device sizes in the cells of commit 95f3079 and the
+dummies that the planned layout draws:
+
+=========================================  ============  ===========
+Group                                      Units         MIM (um2)
+=========================================  ============  ===========
+Cin, both sides                            48 x 57.74    160,029
+Cf, both sides                             12 x 7.63     699
+Cf dummies (3 x 4 array in a 5 x 6 ring)   18 x 7.63     1,048
+Cin edge dummies (metal only)              none on MIM   0
+lag well capacitor                         2 x 57.74     6,668
+Cc (Miller)                                1 x 51.6      2,663
+Cres (thin-oxide NMOS)                     none on MIM   0
+core total                                                171,107
+=========================================  ============  ===========
+
+The core total is 3,693 um2 under the rule; the drawn core's DRC decides.
+Before, the core held about 198,000 um2 (lag 30 pF, Cc 16 pF, Cres 10 pF on
+MIM). The modulator's cells hold 11,989 um2 more (integ1: Cs1 1,991,
+Ci1 3,982, OTA Cc 2,381 and CMFB 269; integ2: Cs2 331, Ci2 662, OTA Cc
+1,331 and CMFB 269; clockgen 774), so the whole channel holds 183,096 um2,
+over the rule for a chip (the pending item mim-channel). Cin cannot shrink
+(its size sets the noise of the pair's gate current), and Cc, the lag and
+Cf hold their figures only as MIM. Every MIM device stays under the
+5,625 um2 limit of one device (rule MIM.g).

@@ -19,3 +19,37 @@ gate current at ss_cold, a margin of 4, and f_low is 4.9 Hz. Any change
 that raises the element current at ss_cold also raises it at tt and ff_hot,
 where it sets f_low and the chain noise. The item stands on the pending
 list.
+
+Attempts
+--------
+Three changes of the bias were run (``signoff sim signoff/channel.toml
+preamp_ac preamp_noise preamp_loop --corner tt,ss_cold,ff_hot --samples 0``
+on scratch copies of the working tree on be7c054, vpr from the settled
+start's nodesets). Each put a chain with a replica of its own in the
+vpr branch, of the sizes below, so that the sink could stay in saturation;
+before, noise was 3.8046, 3.1234 and 4.9748 uVrms and f_low 13.46, 3.88 and
+28.19 Hz:
+
+=====================================  =======================  ==========================  =========================
+Attempt                                vpr tt / ss / ff (V)     noise tt / ss / ff (uV)     f_low tt / ss / ff (Hz)
+=====================================  =======================  ==========================  =========================
+E: replica 8u/1u, lag 0.4u/1u          0.259 / 0.090 / 0.428    3.8211 / 3.2041 / 5.3389    14.8 / 8.34 / 69.9
+Ma: replica 1u/2.5u, lag 0.15u/7.5u    0.033 at ss only         3.8307 / 3.1585 / 5.0798    14.7 / 6.31 / 32.9
+Mb: replica 4u/10u, lag 0.6u/30u       0.175 / 0.033 / 0.351    3.8288 / 3.1667 / 5.0028    13.99 / 5.72 / 43.1
+=====================================  =======================  ==========================  =========================
+
+Each raised the input noise at every corner, and none lifted vpr at
+ss_cold above 0.09 V (vpr of Ma was read at ss_cold only). In E the replica's Vsd at
+ff_hot fell to 19 mV and the chains no longer tracked it.
+
+Why it is out of reach with this vbin
+-------------------------------------
+A chain element's gate can go no lower than vss, so its Vsg is at most
+vbin, 0.31 V at ss_cold. The replica current that sets 0.5 nA an element
+needs more Vsg than that at ss_cold, so vpr would have to sit below vss;
+and a sink in saturation (vpr above about 0.1 V) leaves the element under
+its gate current there. A mend needs vbin raised at ss_cold, which takes
+headroom from the pair's tail at 1.08 V, or an element current that tracks
+the gate current rather than the beta multiplier. Neither has been built,
+so the item stays on signoff/pending.
+

@@ -119,6 +119,7 @@ every configuration in `signoff/` and prints the pending list.
 | `make pending` | prints what is not met or not built yet |
 | `make crossings` | each block's shortest bench at the crossing corners of `sweeps/crossings.toml`, outside CI |
 | `make crossings-channel` | the whole-channel test bench at chosen crossing corners, outside CI |
+| `make recovery` | the preamp's overload recovery after a 10 mV, 1 ms electrode step at tt, ss_cold and ff_hot, outside CI (`doc/preamp.rst`) |
 
 ## Repository
 
@@ -127,8 +128,8 @@ every configuration in `signoff/` and prints the pending list.
 | `cells/` | one subcircuit a file: preamp_core, preamp_ota, bias, ota, sampler, integ1, integ2, comparator, clockgen, testmux, modulator, channel |
 | `benches/` | ngspice decks, one per bench of `signoff/channel.toml` |
 | `rtl/` | prodtest, the production-test logic |
-| `scripts/` | Tcl measurements that the benches run after ngspice (tone_corr, density_err, thd_db), and the runners of the command benches (`channel_tran.tcl`, `preamp_start.tcl`, with their shared steps in `spice_lib.tcl`) |
+| `scripts/` | Tcl measurements that the benches run after ngspice (tone_corr, density_err, thd_db, recovery), and the runners of the command benches (`channel_tran.tcl`, `preamp_start.tcl`, with their shared steps in `spice_lib.tcl`) |
 | `tests/` | tests of the measurement scripts and of the runners (`tests/cases/` holds our own inputs and two stand-ins for ngspice) |
 | `signoff/` | the configuration, its locked limits and the pending list |
-| `sweeps/` | configurations outside CI (the crossing corners) |
+| `sweeps/` | configurations outside CI (the crossing corners, the overload recovery, and the clockgen timing from which preamp_thd's bench phases are set) |
 | `doc/` | the design review table, design notes and one note per design failure |
