@@ -42,6 +42,29 @@ Each raised the input noise at every corner, and none lifted vpr at
 ss_cold above 0.09 V (vpr of Ma was read at ss_cold only). In E the replica's Vsd at
 ff_hot fell to 19 mV and the chains no longer tracked it.
 
+A fourth attempt, W, widened every device whose gate is on vpr to keep the
+element current and lift vpr: elements and replica at W/L 10 (10u/1u, the
+same gate area as 1u/10u), with a limiter in series under xm12 (an NMOS
+mirror, 16 to 1, of one 1u/10u PMOS at Vsg = vbin) that would keep the
+ss_cold current near its present value. It was run as an ``.op`` of the
+bias cell alone beside the present one, on the corner headers that
+``signoff sim`` writes, with one element of each kind at 1 mV as a probe:
+
+==========  ===================  ==================================  ===========================
+Corner      vpr now / W (V)      element at 1 mV, now / W (pA)       replica Vsd in W (mV)
+==========  ===================  ==================================  ===========================
+tt          0.137 / 0.265        20.0 / 20.6                         110
+ss_cold     0.016 / 0.101        5.7 / 13.1 (limiter at 7.5 nA)      208
+ff_hot      0.308 / 0.429        24.3 / 61.5                         16
+==========  ===================  ==================================  ===========================
+
+vpr rose to 0.10 V at ss_cold, but at ff_hot the wide replica needs only
+16 mV of Vsg for its current, so it leaves saturation (its Vsd is its Vsg)
+and the elements, biased from it, carry 2.5 times the intended current.
+Lifting vpr at ss_cold by 0.1 V needs the element W/L about 30 times
+larger, and keeping the replica in saturation at ff_hot allows at most
+about 3 times. W was not taken further.
+
 Why it is out of reach with this vbin
 -------------------------------------
 A chain element's gate can go no lower than vss, so its Vsg is at most
