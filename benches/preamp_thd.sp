@@ -75,10 +75,12 @@ xsamplen sn sumn vcm vrefn vrefp bit bitb p1 p1b p1e p1eb p2 p2b vdd 0 sampler s
 rsumn sumsource sumn 100
 
 * Every clock edge costs about 60 time points, and at gear and reltol 1e-4 the run would
-* take over two hours. Gear at reltol 1e-3 and trtol 7 takes about 45 minutes. Trapezoidal
-* steps at trtol 14 took half that, but stopped with "timestep too small" at the squaring
-* inverter after clockgen's delay-line ramp at every corner once the lag well was in, and
-* gear at trtol 14 stopped at ss_cold. The supply needs 1 uF, so that its 0.5 ohm time
+* take over two hours. Gear at reltol 1e-3 and trtol 7 took about 45 minutes with clockgen
+* in the deck and 20 to 24 CPU minutes on bench phases. Trapezoidal steps at trtol 14
+* stopped with "timestep too small" at clockgen's squaring inverter once the lag well was
+* in; on bench phases they ran through at every corner in 20 to 21 CPU minutes but read
+* tt 1.0 dB off gear, more than the 0.5 dB that a cheaper setting may move a figure, so
+* gear stays (doc/ci_time.rst). The supply needs 1 uF, so that its 0.5 ohm time
 * constant stays far above the 50 ns step.
 .option method=gear reltol=1e-3 trtol=7
 

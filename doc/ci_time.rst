@@ -196,6 +196,26 @@ figure stays over 5 dB inside the row. clockgen stays in record and test,
 whose rows judge the channel with it; its timing at each corner has no row
 yet (design-review R24).
 
+Solver setting on bench phases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With clockgen out of the deck, trapezoidal steps at trtol 14 no longer
+stop. Both settings were run once at each corner on the cells of 95f3079
+with the bench-phase deck, ``signoff sim signoff/channel.toml preamp_thd
+--corner CORNER`` under ``/usr/bin/time``, three runs at a time:
+
+==================================  ==========  ==========  ==========
+Setting                             tt          ss_cold     ff_hot
+==================================  ==========  ==========  ==========
+gear, reltol 1e-3, trtol 7          -67.27 dB   -69.74 dB   -62.86 dB
+                                    23.4 min    21.2 min    24.1 min
+trapezoidal, reltol 1e-3, trtol 14  -68.27 dB   -69.98 dB   -63.31 dB
+                                    20.6 min    20.0 min    20.6 min
+==================================  ==========  ==========  ==========
+
+The trapezoidal run reads tt 1.0 dB lower than gear, more than the 0.5 dB
+that a cheaper setting may move a figure, and saves about a tenth of the
+time, so the deck stays at gear.
+
 Latest whole run
 ----------------
 
