@@ -72,9 +72,11 @@ xcfinv5 fbk ninv cap_cmim w=7.63u l=7.63u
 xcfinv6 fbk ninv cap_cmim w=7.63u l=7.63u
 
 * reservoir on out
-* A thin-oxide NMOS in place of MIM: 11 fF/um2 against 1.5, and it stays inverted over out's
-* whole swing (over 8 pF at 0.3 V at ss_cold).
-xcres out vss vss vss sg13_lv_nmos w=100u l=10u ng=10 ad=15p as=18p pd=106u ps=127.2u ; 10 pF
+* One MIM unit of 40.8 um square (2.5 pF, 1,665 um2): the core keeps 2,028 um2 under MIM.gR's
+* 174,800, where 5 pF would keep 359. A thin-oxide NMOS with its gate on out leaks 12 to 250 nA at ff_hot over out's swing,
+* exponentially in out, and read THD -60.7 dB there; 2.5 pF of MIM reads -76.0 dB, 5 pF -84.7
+* (doc/failures/cres_pin_order.rst).
+xcres out vss cap_cmim w=40.8u l=40.8u ; 2.5 pF
 
 * level shifter, twin of the vbin follower
 xmls1 vdd fbk ls vss sg13_lv_nmos w=20u l=1u ng=4 ad=3p as=4.5p pd=21.2u ps=31.8u ; same density as the vbin follower
