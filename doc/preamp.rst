@@ -23,10 +23,12 @@ mirror of long devices (40 um / 20 um). The second stage is an NMOS common
 source with a 16 uA PMOS load. Miller compensation is 4 pF of MIM (one
 unit of 51.6 um) with an rppd nulling resistor; with 16 pF the phase margin
 was 95 deg, with 4 pF it is 109 to 117 deg against the 55 of its row.
-Cres, 10 pF on out, takes the charge that Cs1 of the modulator's first
-integrator kicks onto out at each sampling edge. It is a thin-oxide NMOS
-(100 um / 10 um in ten fingers, source, drain and body on vss) rather than
-MIM: about 11 fF/um2 against 1.5, inverted over out's whole swing.
+Cres, 2.5 pF on out, takes the charge that Cs1 of the modulator's first
+integrator kicks onto out at each sampling edge. It is one MIM unit of
+40.8 um square (1,665 um2). A thin-oxide NMOS would hold 10 pF in a sixth of
+the area, but its gate tunnelling current at ff_hot grows from 12 to 250 nA
+over out's swing and THD there read -60.7 dB, against -76.0 dB with the MIM
+unit (doc/failures/cres_pin_order.rst).
 
 The non-inverting input nnon couples to inp through Cin, 24 MIM units of
 5 pF (120 pF), and has Cf (six units of 87 fF, 522 fF) to vcm. The inverting
@@ -183,7 +185,7 @@ Layout budget
 -------------
 Rule MIM.gR of the kit's recommended rules fails a cell with more than
 174,800 um2 of MIM, dummies included. The MIM of preamp_core with
-preamp_ota, from the device sizes in the cells of commit 95f3079 and the
+preamp_ota, from the device sizes in the cells of commit 3fdc1a8 and the
 dummies that the planned layout draws:
 
 =========================================  ============  ===========
@@ -195,16 +197,17 @@ Cf dummies (3 x 4 array in a 5 x 6 ring)   18 x 7.63     1,048
 Cin edge dummies (metal only)              none on MIM   0
 lag well capacitor                         2 x 57.74     6,668
 Cc (Miller)                                1 x 51.6      2,663
-Cres (thin-oxide NMOS)                     none on MIM   0
-core total                                                171,107
+Cres                                       1 x 40.8      1,665
+core total                                                172,772
 =========================================  ============  ===========
 
-The core total is 3,693 um2 under the rule; the drawn core's DRC decides.
+The core total is 2,028 um2 under the rule; the drawn core's DRC decides.
 Before, the core held about 198,000 um2 (lag 30 pF, Cc 16 pF, Cres 10 pF on
 MIM). The modulator's cells hold 11,989 um2 more (integ1: Cs1 1,991,
 Ci1 3,982, OTA Cc 2,381 and CMFB 269; integ2: Cs2 331, Ci2 662, OTA Cc
-1,331 and CMFB 269; clockgen 774), so the whole channel holds 183,096 um2,
+1,331 and CMFB 269; clockgen 774), so the whole channel holds 184,761 um2,
 over the rule for a chip (the pending item mim-channel). Cin cannot shrink
-(its size sets the noise of the pair's gate current), and Cc, the lag and
-Cf hold their figures only as MIM. Every MIM device stays under the
+(its size sets the noise of the pair's gate current), and Cc, the lag, Cres
+and Cf hold their figures only as MIM (a MOS Cres leaks into out, see
+doc/failures/cres_pin_order.rst). Every MIM device stays under the
 5,625 um2 limit of one device (rule MIM.g).
