@@ -29,6 +29,11 @@ xdut elec refp out out vcm ib1 ib2 vdd 0 preamp_core
 * before the step at either setting and with a 20 us step limit; abstol 1e-15 stopped
 * the operating point (doc/preamp.rst, Overload recovery).
 .option reltol=1e-5
+* trtol 1 against the default 7: at ss_cold the step's edge stopped the run with
+* "timestep too small" at vcm (doc/failures/recovery_stop.rst); trtol 1 ran through,
+* and so did the header's reltol 1e-4 and trap, but those left out drifting 0.3 mV
+* over the quiet time.
+.option trtol=1
 
 * OTA reference diodes
 xib1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u
@@ -40,9 +45,10 @@ xsmp sp sum vcm vrefp vrefn 0 vdd vdd 0 vdd 0 0 vdd vdd 0 sampler
 
 .control
 save v(out)
-tran 10u 0.901 0 100u
+* 1.5 s: at ss_cold out came back within 1 mV only at 959 ms after the step.
+tran 10u 1.501 0 100u
 let end_time = time[length(time) - 1]
-if end_time < 0.9
+if end_time < 1.5
   echo "preamp_recovery: transient stopped at $&end_time s"
   quit 1
 end

@@ -147,27 +147,34 @@ Overload recovery
 within 10 mV and within 1 mV of its level before the step. That level is the
 mean of out over the 10 ms before the step. The specification has no row
 for it, so nothing is judged. At 46 dB the step asks for about 2 V, so out
-runs to the supply during the step (1.199, 1.083 and 1.296 V at tt, ss_cold
+runs to the supply during the step (1.199, 1.080 and 1.298 V at tt, ss_cold
 and ff_hot); after the step's end it falls to 0.254, 0.365 and 0.135 V and
 comes back on the high-pass corner and the lag.
 
-``make recovery`` at commit fc45d2b (schematic, no mismatch):
+``make recovery`` on the cells of commit 3fdc1a8 with the deck of
+trtol 1 and a 1.5 s record (schematic, no mismatch; 123 CPU seconds for the
+three corners):
 
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss_cold     ff_hot
 ==============================  ==========  ==========  ==========
-out before the step             0.60637 V   0.60668 V   0.58417 V
-back within 10 mV               62.9 ms     386.8 ms    30.8 ms
-back within 1 mV                107.9 ms    663.4 ms    46.2 ms
+out before the step             0.60666 V   0.60612 V   0.58489 V
+back within 10 mV               63.15 ms    383.41 ms   30.78 ms
+back within 1 mV                83.01 ms    958.54 ms   48.66 ms
 ==============================  ==========  ==========  ==========
 
 ss_cold is slowest because its high-pass corner (4.0 Hz) and lag pole
-(about 0.5 Hz) are lowest. Before the step out wanders by a few tenths of a
-mV in the deck (up to 0.7 mV from its first point over the first 100 ms at
-tt, 0.11 mV over the last 10 ms), at reltol 1e-5 and at 1e-4 and with a
-20 us step limit alike, so the 1 mV figure is uncertain by tens of ms at tt:
-runs that differed only in these settings gave 82.5, 83.4 and 106.4 ms
-there, and 63.3 to 63.4 ms for 10 mV.
+(about 0.5 Hz) are lowest. The deck stopped at the step's edge at ss_cold
+until it set trtol 1 (doc/failures/recovery_stop.rst). Before the step out
+wanders by a few hundredths to tenths of a mV in the deck (0.055 mV over the
+last 10 ms at ss_cold with trtol 1, 0.28 mV at reltol 1e-4), so the 1 mV
+figure is uncertain by tens of ms at tt (runs of the cells of fc45d2b that
+differed only in solver settings gave 82.5, 83.4 and 106.4 ms there) and by
+more at ss_cold, where out still moved over 1.3 mV between 0.8 and 1.5 s in
+the trial run of doc/failures/recovery_stop.rst. On the cells of commit
+fc45d2b, with the deck at its default trtol and a 0.9 s record, the same
+target gave 62.9 / 107.9 ms at tt, 386.8 / 663.4 ms at ss_cold and
+30.8 / 46.2 ms at ff_hot.
 
 What it is loaded with
 ----------------------

@@ -1,0 +1,54 @@
+The recovery deck stopped at the step's edge at ss_cold
+========================================================
+
+Symptom
+-------
+On the cells of commit 3fdc1a8, ``make recovery`` gave figures at tt and
+ff_hot but none at ss_cold: the deck stopped with "Timestep too small; time =
+0.100004, timestep = 1.25e-16: trouble with node vcm", 4 us into the 10 mV
+step, and the target failed as it should ("recovery: no figures at
+ss_cold").
+
+Cause
+-----
+Not found in full. vcm is the bench's reference, fed through 100 Ohm and
+held by 100 nF; the step drives out to the supply within microseconds and
+the pseudo-resistors and the lag see their largest swing there. At reltol
+1e-5 with gear and the default trtol of 7, the step control let the
+truncation error grow until the corrector at vcm no longer converged. The
+same deck ran through at tt and ff_hot.
+
+Trials
+------
+The deck that ``signoff sim sweeps/recovery.toml preamp_recovery --corner
+ss_cold --samples 0`` wrote on a scratch clone of af9db92, run in ngspice
+with only its options changed:
+
+=========================================  ======================================
+Options (gear unless named)                Result
+=========================================  ======================================
+reltol 1e-5 (as committed)                 stops at 0.100004 s, node vcm
+reltol 1e-5, trtol 1                       runs through; out drifts 0.055 mV over
+                                           the quiet time
+reltol 1e-4                                runs through; out drifts 0.284 mV over
+                                           the quiet time, the start is judged
+                                           unsettled
+reltol 1e-5, trap                          runs through; drifts 0.300 mV, judged
+                                           unsettled
+reltol 1e-5, vntol 1e-7                    stops at 50.5 us, node vcm
+reltol 1e-5, chgtol 1e-16, abstol 1e-13    out starts at 0.704 V, operating point
+                                           off
+reltol 1e-5, rshunt 1e12                   out starts at 0.657 V, operating point
+                                           off
+=========================================  ======================================
+
+With trtol 1 and the record ending at 0.9 s, out was not back within 1 mV
+at ss_cold when the record ended (0.6072 V at 0.90 s against 0.60612 V
+before the step); with the record at 1.5 s it came back at 958.5 ms.
+
+Fix
+---
+``benches/preamp_recovery.sp`` sets ``trtol=1`` and runs to 1.501 s.
+``make recovery`` on a scratch clone of af9db92 with that deck: 63.15 /
+83.01 ms at tt, 383.41 / 958.54 ms at ss_cold, 30.78 / 48.66 ms at ff_hot
+(within 10 mV / within 1 mV), 123 CPU seconds for the three corners.
