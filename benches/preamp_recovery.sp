@@ -9,11 +9,12 @@ vrefp vrefp 0 {vcm+vref/2}
 vrefn vrefn 0 {vcm-vref/2}
 vsum sum 0 0.6
 
-* electrode model, 10 mV from 100 ms to 101 ms with 1 us edges
-* The step waits 100 ms: from the operating point out still drifted by 0.27 mV
-* over the first 5 ms at tt.
+* electrode model, 10 mV from 1 s to 1.001 s with 1 us edges
+* The step waits 1 s. From the operating point out first moves by a few mV at ss_cold,
+* on the lag's time constant: with the step at 100 ms it moved 0.26 mV over the 10 ms
+* before it, and came back 2 mV away from that level (doc/failures/recovery_stop.rst).
 * The node names follow preamp_ac, whose settled levels are this deck's nodesets.
-vel elsrc 0 pwl(0 0 100m 0 100.001m 10m 101m 10m 101.001m 0)
+vel elsrc 0 pwl(0 0 1 0 1.000001 10m 1.001 10m 1.001001 0)
 rel elsrc e1 10k
 cel e1 elec 1n
 rhel e1 elec 1T
@@ -45,10 +46,10 @@ xsmp sp sum vcm vrefp vrefn 0 vdd vdd 0 vdd 0 0 vdd vdd 0 sampler
 
 .control
 save v(out)
-* 1.5 s: at ss_cold out came back within 1 mV only at 959 ms after the step.
-tran 10u 1.501 0 100u
+* 1.5 s after the step: at ss_cold out came back within 1 mV at 559 ms.
+tran 10u 2.501 0 100u
 let end_time = time[length(time) - 1]
-if end_time < 1.5
+if end_time < 2.5
   echo "preamp_recovery: transient stopped at $&end_time s"
   quit 1
 end

@@ -182,4 +182,10 @@ xwl11 wr10 vpr wr11 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u
 xwl12 wr11 vpr wl ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u
 xcwl1 wl x cap_cmim w=57.74u l=57.74u ; 10 pF in two Cin units, pole near 2 Hz at tt as with 30 pF before
 xcwl2 wl x cap_cmim w=57.74u l=57.74u
+* wl leaker: the lower eight elements' bodies pass about 4 pA into wl at ff_hot, which sat
+* 14.6 mV over ls there and put out 15.4 mV low (6.6 mV high at tt, where the lag chain's own
+* gate current holds wl under ls). A gate on vpr over wl draws tunnelling current out of wl,
+* which grows less with temperature than the bodies' current: out 12.4, 12.5 and -6.5 mV
+* from vcm at tt, ss_cold and ff_hot (doc/failures/offset_ff_hot.rst).
+xleak wl vpr wl wl sg13_lv_pmos w=2u l=20u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 40 um2 of gate, 2 x 20 um for the offset balance across the corners
 .ends preamp_core

@@ -52,3 +52,22 @@ Fix
 ``make recovery`` on a scratch clone of af9db92 with that deck: 63.15 /
 83.01 ms at tt, 383.41 / 958.54 ms at ss_cold, 30.78 / 48.66 ms at ff_hot
 (within 10 mV / within 1 mV), 123 CPU seconds for the three corners.
+
+The start at 100 ms was too early at ss_cold
+--------------------------------------------
+With the wl leaker in the preamp (``doc/failures/offset_ff_hot.rst``),
+``make recovery`` on a scratch clone of 25ebf29 with the leaker gave no
+figures at ss_cold: "out moves by 0.259 mV over the 10e-3 s before the
+step, the start is not settled". From the operating point out fell from
+0.6129 V to 0.6111 V over the first 55 ms and then rose again by 0.25 mV
+over the last 7 ms before the step. With a 20 us step limit the quiet time
+held within 0.011 mV, but out came back after the step to 0.6115 V against
+0.6093 V before it and never within 1 mV of that level by 1.5 s: the slow
+nodes (the lag well at ss_cold) were still moving when the step came, and
+the 10 ms quiet time does not see a drift on their time constant.
+
+Fix: the step now comes at 1 s and the record runs to 2.5 s. The deck run
+by hand at ss_cold then read 365.06 / 559.13 ms (100 us step limit, 37 CPU
+seconds) and 372.98 / 594.33 ms (20 us, 120 CPU seconds), so the 100 us
+limit stays. The old figures of 383.41 / 958.54 ms at ss_cold measured
+part of that slow drift.
