@@ -23,7 +23,10 @@ finding stands on ``signoff/pending``.
        the output it dips 0.27 V, the second stage cuts off, and the charge
        left on Cc builds a one-sided error of about 10 mV (HD2 near -35 dB).
      - high
-     - Reservoir Cres of 10 pF on the output keeps the dip under 60 mV.
+     - Reservoir Cres of 10 pF on the output kept the dip under 60 mV. Cres
+       is now one 2.5 pF MIM unit (R19); preamp_thd reads -67.21, -70.41
+       and -75.04 dB at tt, ss_cold and ff_hot with it
+       (``doc/failures/cres_pin_order.rst``, ``doc/preamp.rst``).
      - ``preamp_thd``: the preamp drives the clocked testmux and the integ1
        input branch (sampler) with a live bit pattern, every corner.
    * - R2
@@ -213,14 +216,22 @@ finding stands on ``signoff/pending``.
        fails a cell with over 174,800 um2 of MIM, and the core held about
        198,000.
      - high
-     - Fixed in the schematic. Cc is 4 pF (phase margin 109 deg at ss_cold
-       against 55), Cres is a 10 pF thin-oxide NMOS, and the lag well's
-       30 pF became 10 pF with twelve 0.2 um / 30 um elements for the same
-       pole. Noise rose at no corner (3.8043, 3.1225 and 4.9738 uVrms
-       against 3.8046, 3.1234 and 4.9748), and every other preamp row held
-       at tt, ss_cold and ff_hot (``doc/preamp.rst``;
-       ``doc/failures/lag_well_mim.rst``, ``doc/failures/powerup_stop.rst``).
-       Cin did not grow.
+     - Fixed in the schematic. Cc is 4 pF (phase margin 108.4 deg at
+       ss_cold against 55), Cres is one 2.5 pF MIM unit (a MOS Cres was tried
+       and leaks into out, ``doc/failures/cres_pin_order.rst``), and the lag
+       well's 30 pF became 10 pF with twelve 0.2 um / 30 um elements for the
+       same pole. On the cells of 3fdc1a8 noise rose at no corner (3.8043,
+       3.1224 and 4.9737 uVrms against 3.8046, 3.1234 and 4.9748), but the
+       worst of 20 offset samples at ff_hot read 36.31 mV against the row's
+       35, because the lag well sat 14.6 mV over ls there. A gate leaker on
+       wl (2 um / 20 um on vpr) brings the worst samples to 23.01, 23.87 and
+       27.23 mV at tt, ss_cold and ff_hot and raises the noise by 0.0006,
+       0.0002 and 0.0011 uVrms, to 3.8049, 3.1226 and 4.9748: at tt that is
+       0.0003 over the cells before the MIM work, at ff_hot the same at four
+       places (``doc/failures/offset_ff_hot.rst``). Every other preamp row
+       holds at tt, ss_cold and ff_hot; THD reads -67.21, -70.41 and
+       -75.04 dB (``doc/preamp.rst``; ``doc/failures/lag_well_mim.rst``,
+       ``doc/failures/powerup_stop.rst``). Cin did not grow.
      - The preamp rows of ``signoff run signoff/channel.toml`` at every
        corner; the DRC of the drawn core, once it is drawn (drawn-core on
        ``signoff/pending``).
@@ -240,9 +251,10 @@ finding stands on ``signoff/pending``.
      - medium
      - Recorded, not fixed; the specification has no row. ``make recovery``
        runs a 10 mV, 1 ms electrode step at tt, ss_cold and ff_hot and
-       prints the times back within 10 mV and 1 mV: 62.9 and 107.9 ms at
-       tt, 386.8 and 663.4 ms at ss_cold, 30.8 and 46.2 ms at ff_hot
-       (commit fc45d2b).
+       prints the times back within 10 mV and 1 mV: 62.35 and 104.44 ms at
+       tt, 365.06 and 559.13 ms at ss_cold, 28.64 and 45.16 ms at ff_hot
+       (cells with the wl leaker, step at 1 s; the deck's stop at ss_cold
+       and the late start in ``doc/failures/recovery_stop.rst``).
      - ``make recovery``, with its figures in ``doc/preamp.rst``; its
        measurement script by the recovery cases of ``tests/run.tcl``.
    * - R23
@@ -250,9 +262,10 @@ finding stands on ``signoff/pending``.
      - high
      - Core fixed in the schematic, channel not. The core with its planned
        dummies (18 Cf-size MIM dummies round the Cf array, metal-only
-       dummies at the Cin edges) holds 171,107 um2. The modulator adds
-       11,989, so the channel holds 183,096, over the rule for a chip; Cin
-       cannot shrink and Cc, the lag and Cf hold their figures only as MIM.
+       dummies at the Cin edges) holds 172,772 um2 (cells of 3fdc1a8). The
+       modulator adds 11,989, so the channel holds 184,761, over the rule
+       for a chip; Cin cannot shrink and Cc, the lag, Cres and Cf hold their
+       figures only as MIM.
      - The MIM table in ``doc/preamp.rst``; the DRC of the drawn core once
        it is drawn; mim-channel on ``signoff/pending``.
    * - W1
@@ -284,14 +297,15 @@ finding stands on ``signoff/pending``.
        fall of f_low. No peaking (0.005 dB at most below 1 kHz), and the
        ss_cold power-up read 814 ms against the own row's 1000 ms. The lag
        is now 10 pF with three times the resistance (R19), f_low 13.48 Hz
-       at tt, and the ss_cold power-up reads 903 ms.
+       at tt, and the ss_cold power-up reads 904.7 ms (cells of 3fdc1a8) and
+       886.67 ms with the wl leaker (f_low 13.43 Hz at tt).
      - ``preamp_ac`` (f_low_hz) and ``preamp_powerup`` at every corner.
    * - W4
      - The preamp holds about 198,000 um2 of MIM, over the kit's recommended
        174,800 um2 for a chip (MIM.gR); the lag adds 20,000 um2.
      - medium
-     - Fixed for the core as R19 and R23: 171,107 um2 with its planned
-       dummies. The channel's 183,096 stays on ``signoff/pending`` as
+     - Fixed for the core as R19 and R23: 172,772 um2 with its planned
+       dummies. The channel's 184,761 stays on ``signoff/pending`` as
        mim-channel.
      - As R19 and R23.
    * - W5
@@ -299,5 +313,5 @@ finding stands on ``signoff/pending``.
        MIM device if each were drawn as one.
      - low
      - No fault. Cc is now one 4 pF unit of 51.6 um square (2,663 um2), and
-       Cres a MOS capacitor with no MIM.
+       Cres one 2.5 pF unit of 40.8 um square (1,665 um2).
      - The drawn core's DRC, once it is drawn.

@@ -72,6 +72,18 @@ The lag elements' gate current to vpr flows through the chain and sets wl
 a few mV under ls, which moves out by the same few mV
 (doc/failures/lag_well_mim.rst).
 
+At ff_hot the bodies of the lower eight elements pass about 4 pA into wl,
+more than the lag elements' gates draw out, and wl sat 14.6 mV over ls
+there; out followed with 0.92 of that, 15.4 mV under vcm, and the worst of
+20 mismatch samples read 36.31 mV against the 35 of preamp_offset. A PMOS
+of 2 um / 20 um with source, drain and body on wl and its gate on vpr
+(xleak) draws gate tunnelling current out of wl, which grows less with
+temperature than the bodies' current. It moves out to 12.4, 12.5 and
+-6.5 mV from vcm at tt, ss_cold and ff_hot, and the worst of 20 samples
+to 23.0, 23.9 and 27.2 mV. It costs 0.0006, 0.0002 and 0.0011 uVrms of
+input noise, which follows wl's level and not the leaker's own noise
+(doc/failures/offset_ff_hot.rst).
+
 Why: at DC the feedback reaches ninv only as a current through the chain,
 while ninv sees its own chain as a conductance G_self of at least Ig / UT.
 An input-referred error (the pair's offset, the chains' mismatch, the
@@ -101,23 +113,51 @@ From a supply ramp of 10 us from zero, the inputs come within 5 mV and out
 within 10 mV of their final levels in the project's row preamp_settling
 (at most 1000 ms).
 
-Figures of the cells of commit 95f3079 (the core under MIM.gR), from
-``signoff sim signoff/channel.toml BENCH --corner tt,ss_cold,ff_hot
---samples 0`` on a scratch copy of that working tree, and ``--samples 20``
-at tt for the offset:
+Figures of the cells with the wl leaker, from ``signoff sim
+signoff/channel.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`` on a
+scratch clone of commit 25ebf29 with the leaker added (the cells of commit
+0c88904), and ``--samples 20`` at each corner for the offset:
 
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss_cold     ff_hot
 ==============================  ==========  ==========  ==========
-worst |out - vcm|, 20 samples   20.25 mV    not run     not run
-nominal out - vcm               6.7 mV      7.2 mV      -15.6 mV
-gain_db                         46.01       45.91       45.83
-f_high_khz                      44.1        35.9        55.3
-f_low_hz                        13.48       3.99        29.15
-vn_uvrms                        3.8043      3.1225      4.9738
-pm_deg                          112.0       108.7       116.8
-start_ms (trtol 1)              210         903         90
+worst |out - vcm|, 20 samples   23.01 mV    23.87 mV    27.23 mV
+nominal out - vcm               12.37 mV    12.51 mV    -6.49 mV
+gain_db                         46.011      45.906      45.848
+f_high_khz                      44.16       35.95       55.16
+f_low_hz                        13.43       3.94        29.06
+vn_uvrms                        3.8049      3.1226      4.9748
+pm_deg                          111.68      108.40      116.28
+start_ms (trtol 1)              210.44      886.67      89.61
+thd_db                          -67.21      -70.41      -75.04
 ==============================  ==========  ==========  ==========
+
+The row preamp_offset runs at tt (its 35 mV is the mismatch share of the
+channel's 80 mV budget at ff_hot, after 22 mV of rectification and 23 mV of
+systematic shift); the 20-sample runs at ss_cold and ff_hot are outside CI
+and are recorded here.
+
+The same runs on the cells of commit 3fdc1a8, before the leaker (Cres
+already one 2.5 pF MIM unit):
+
+==============================  ==========  ==========  ==========
+Figure                          tt          ss_cold     ff_hot
+==============================  ==========  ==========  ==========
+worst |out - vcm|, 20 samples   17.84 mV    19.03 mV    36.31 mV
+nominal out - vcm               6.61 mV     6.08 mV     -15.39 mV
+gain_db                         46.01       45.905      45.848
+f_high_khz                      44.16       35.95       55.16
+f_low_hz                        13.48       4.02        29.16
+vn_uvrms                        3.8043      3.1224      4.9737
+pm_deg                          111.68      108.40      116.28
+start_ms (trtol 1)              209.2       904.7       89.48
+thd_db                          not run     -69.92      -75.97
+==============================  ==========  ==========  ==========
+
+The tt THD run of those cells was cut off by a restart of the machine and
+not repeated once the leaker came in. At ff_hot their worst offset sample,
+36.31 mV, was over 35 mV, with a spread of the samples (about 11 mV one
+sigma against 5.5 mV at tt and ss_cold) twice that of the other corners.
 
 Earlier, figures of a copy of the cells with the lag (runner of commit 97d1874,
 ``signoff sim signoff/channel.toml BENCH --corner tt,ss_cold,ff_hot``, 20
@@ -141,40 +181,44 @@ f_low 16.8, 4.9 and 33.6 Hz and start-up 196, 574 and 82 ms.
 Overload recovery
 -----------------
 ``make recovery`` drives a 10 mV step of 1 ms through the electrode model,
-100 ms after the deck starts from the settled operating point
+1 s after the deck starts from the settled operating point
 (``benches/preamp_recovery.sp``, ``sweeps/recovery.toml``), and
 ``scripts/recovery.tcl`` gives the time from the step's end until out stays
 within 10 mV and within 1 mV of its level before the step. That level is the
 mean of out over the 10 ms before the step. The specification has no row
 for it, so nothing is judged. At 46 dB the step asks for about 2 V, so out
-runs to the supply during the step (1.199, 1.080 and 1.298 V at tt, ss_cold
-and ff_hot); after the step's end it falls to 0.254, 0.365 and 0.135 V and
+runs to the supply during the step (1.200, 1.083 and 1.298 V at tt, ss_cold
+and ff_hot); after the step's end it falls to 0.261, 0.368 and 0.146 V and
 comes back on the high-pass corner and the lag.
 
-``make recovery`` on the cells of commit 3fdc1a8 with the deck of
-trtol 1 and a 1.5 s record (schematic, no mismatch; 123 CPU seconds for the
-three corners):
+``make recovery`` on the cells with the wl leaker (scratch clone of
+25ebf29 with the leaker and the deck of 0c88904: trtol 1, step at 1 s,
+record to 2.5 s; schematic, no mismatch; 184 CPU seconds for the three
+corners):
 
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss_cold     ff_hot
 ==============================  ==========  ==========  ==========
-out before the step             0.60666 V   0.60612 V   0.58489 V
-back within 10 mV               63.15 ms    383.41 ms   30.78 ms
-back within 1 mV                83.01 ms    958.54 ms   48.66 ms
+out before the step             0.61215 V   0.61240 V   0.59353 V
+back within 10 mV               62.35 ms    365.06 ms   28.64 ms
+back within 1 mV                104.44 ms   559.13 ms   45.16 ms
 ==============================  ==========  ==========  ==========
 
-ss_cold is slowest because its high-pass corner (4.0 Hz) and lag pole
+ss_cold is slowest because its high-pass corner (3.9 Hz) and lag pole
 (about 0.5 Hz) are lowest. The deck stopped at the step's edge at ss_cold
-until it set trtol 1 (doc/failures/recovery_stop.rst). Before the step out
-wanders by a few hundredths to tenths of a mV in the deck (0.055 mV over the
-last 10 ms at ss_cold with trtol 1, 0.28 mV at reltol 1e-4), so the 1 mV
-figure is uncertain by tens of ms at tt (runs of the cells of fc45d2b that
-differed only in solver settings gave 82.5, 83.4 and 106.4 ms there) and by
-more at ss_cold, where out still moved over 1.3 mV between 0.8 and 1.5 s in
-the trial run of doc/failures/recovery_stop.rst. On the cells of commit
-fc45d2b, with the deck at its default trtol and a 0.9 s record, the same
-target gave 62.9 / 107.9 ms at tt, 386.8 / 663.4 ms at ss_cold and
-30.8 / 46.2 ms at ff_hot.
+until it set trtol 1, and with the leaker a step at 100 ms came before the
+slow nodes had settled at ss_cold, so the step now waits 1 s
+(doc/failures/recovery_stop.rst). With a 20 us step limit in place of
+100 us the ss_cold run read 372.98 / 594.33 ms, so the 1 mV figure is
+uncertain by some tens of ms; runs of the cells of fc45d2b that differed
+only in solver settings gave 82.5, 83.4 and 106.4 ms at tt.
+
+Earlier figures of the same target, with the step at 100 ms and a 1.5 s
+record: 63.15 / 83.01 ms at tt, 383.41 / 958.54 ms at ss_cold and
+30.78 / 48.66 ms at ff_hot on the cells of 3fdc1a8 (123 CPU seconds); and
+on the cells of fc45d2b, at the deck's default trtol with a 0.9 s record,
+62.9 / 107.9 ms, 386.8 / 663.4 ms and 30.8 / 46.2 ms. The ss_cold figures
+with the early step measured part of the slow drift.
 
 What it is loaded with
 ----------------------
@@ -192,7 +236,7 @@ Layout budget
 -------------
 Rule MIM.gR of the kit's recommended rules fails a cell with more than
 174,800 um2 of MIM, dummies included. The MIM of preamp_core with
-preamp_ota, from the device sizes in the cells of commit 3fdc1a8 and the
+preamp_ota, from the device sizes in the cells of commit 3fdc1a8 (the wl leaker added since is a MOS device and holds no MIM) and the
 dummies that the planned layout draws:
 
 =========================================  ============  ===========
