@@ -219,53 +219,85 @@ time, so the deck stays at gear.
 Latest whole run
 ----------------
 
-``.ci/run`` on a clean clone of commit 4f43c3d (the preamp with the lag
-well, preamp_thd at gear) with ``../shared`` beside it, on 8 cores and an
-otherwise idle machine, took 95 minutes of wall clock (5727 s), exit 0, and
-ended ``SIGNOFF OPEN`` with 17 of 25 rows met and the planted fault caught.
-Run times below are from the files of each run's folder.
+``.ci/run`` on a clean clone of commit 1b9d161 (the preamp with the wl
+leaker, preamp_thd on bench phases) with ``../shared`` beside it, on 8
+cores and an otherwise idle machine, took 79 minutes of wall clock (00:49
+to 02:08), exit 0, and ended ``SIGNOFF OPEN`` with 17 of 25 rows met and
+the planted fault caught. ``signoff run signoff/channel.toml`` took 4698 s
+of it and ``make test`` under a minute. Each run is one ngspice thread, so
+its wall clock is its CPU time; the times below are from the first and last
+file written in each run's folder.
 
 .. list-table:: Runs of that ``signoff run signoff/channel.toml``
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Wall clock a run
+     - Minutes a run
      - Sum (min)
+     - From, to (min into the run)
    * - test
      - 9 corner runs and 10 mismatch samples
-     - 18 to 22 min at the fast setting; 31 min for the one run that
-       stopped at 0.41 us and repeated at the tight setting (mismatch
-       sample 1 at vtest = 0.2 V)
-     - 404
+     - 16.8 to 21.0, all at the fast setting, none repeated
+     - 367.8
+     - 3.3, 77.8
    * - record
      - 3
-     - 39 to 41 min, none stopped
-     - 122
+     - 36.9 to 39.2
+     - 114.7
+     - 0.3, 39.5
    * - preamp_thd
      - 3
-     - 47 to 53 min at gear, reltol 1e-3, trtol 7 (2.51 ms each)
-     - 152
+     - 19.2 to 21.2 (bench phases, gear, 2.51 ms each)
+     - 61.0
+     - 0.0, 21.3
    * - preamp_ac
      - 3 corner runs and 20 mismatch samples at tt
-     - under 0.5 min, with the settling transient
-     - 6
-   * - bias_startup, int1_loop, int2_loop, preamp_powerup, preamp_noise,
-       preamp_loop, and the planted fault
-     - 9, 3, 3, 3, 3, 3 and 3
-     - under 1.5 min
-     - about 10
+     - 0.1 to 0.3, with the settling transient
+     - 5.0
+     - 0.0, 62.9
+   * - bias_startup
+     - 9
+     - 0.1 to 1.0
+     - 3.4
+     - 2.0, 4.2
+   * - int1_loop
+     - 3
+     - 0.8 to 1.0
+     - 2.7
+     - 0.3, 2.0
+   * - preamp_powerup
+     - 3
+     - 0.3 to 0.8
+     - 1.7
+     - 59.7, 61.2
+   * - int2_loop, preamp_loop, preamp_noise
+     - 3 each
+     - under 0.3
+     - 1.8
+     - 0.0, 2.1
+   * - planted fault (preamp_ac at three corners)
+     - 3
+     - under 0.4
+     - 0.4
+     - 77.9, 78.3
 
-The runs add up to about 694 minutes, so 8 cores cannot finish in less than
-87. The gear setting of preamp_thd adds about 90 CPU minutes against the run
-of 7a6f478.
+The runs add up to 558 CPU minutes, so 8 cores cannot finish in less than
+70. The critical path is the test bench. Its 19 runs go out in waves beside
+record and preamp_thd, and the last four started 57 to 60 minutes into the
+run and ended at 76 to 78, with four cores idle over those 18 minutes. The
+planted fault runs after every bench, which adds half a minute. Moving
+preamp_thd onto bench phases took its three runs from 152 to 61 CPU
+minutes.
 
-The runs before: 7a6f478 took 83 minutes (593 CPU minutes, preamp_thd at
+The runs before: 4f43c3d took 95 minutes (694 CPU minutes, preamp_thd with
+clockgen at gear), 7a6f478 83 minutes (593 CPU minutes, preamp_thd at
 trapezoidal), 9b586e3 90 minutes, f4f5e32 85 minutes, and e883b97 at the
 tight setting throughout 113 minutes. The landing of d3d62bc passed CI in
 4251 s.
 
-The 45-minute bound is not met and stands on ``signoff/pending``
-(ci-time). The test runs set most of it: at 18 to 22 minutes each, the 19
-of them alone need 50 minutes of 8 cores, and no setting that we tried
-makes a channel run cheaper without stopping it (see above).
+A whole run is inside the 90-minute bound but over the 30 minutes that CI
+aims at, and ci-time stays on ``signoff/pending``. The test runs set most of
+it: at 17 to 21 minutes each, the 19 of them alone need 46 minutes of 8
+cores, and no setting that we tried makes a channel run cheaper without
+stopping it (see above).

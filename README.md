@@ -25,7 +25,7 @@ hand-written SPICE subcircuit on the kit's devices.
 ## Results
 
 All figures below come from one whole CI run (`.ci/run` on a clean clone of
-commit 4f43c3d, with `../shared` beside it), and every one of them is judged
+commit 1b9d161, with `../shared` beside it), and every one of them is judged
 on the schematic with junction areas and estimated wire loads. Nothing is
 drawn or extracted yet. The run ended `SIGNOFF OPEN`: everything that failed
 is on `signoff/pending`, and the channel is not signed off. preamp_settling
@@ -33,32 +33,34 @@ and preamp_offset are rows of the project's own.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| preamp_gain (dB) | 45 to 47 | 45.99 | 45.87 | 45.84 | schematic | met |
-| preamp_bandwidth (kHz) | at least 8 | 14.0 | 11.0 | 18.0 | schematic | met |
-| preamp_highpass (Hz) | at most 100 | 13.5 | 3.9 | 28.2 | schematic | met |
+| preamp_gain (dB) | 45 to 47 | 46.01 | 45.91 | 45.85 | schematic | met |
+| preamp_bandwidth (kHz) | at least 8 | 44.2 | 35.9 | 55.2 | schematic | met |
+| preamp_highpass (Hz) | at most 100 | 13.4 | 3.9 | 29.1 | schematic | met |
 | preamp_noise (uVrms) | at most 4 | 3.80 | 3.12 | 4.97 | schematic | missed at ff_hot |
-| preamp_thd (dB) | at most -60 | -65.5 | -71.3 | -78.5 | schematic | met |
-| preamp_phase_margin (deg) | at least 55 | 95.5 | 94.9 | 97.8 | schematic | met |
-| channel_power (uW) | at most 220, tt | 157.5 | | | schematic | met |
+| preamp_thd (dB) | at most -60 | -67.2 | -70.4 | -75.0 | schematic | met |
+| preamp_phase_margin (deg) | at least 55 | 111.7 | 108.4 | 116.3 | schematic | met |
+| channel_power (uW) | at most 220, tt | 157.3 | | | schematic | met |
 | record_typical (tone_corr) | at least 0.9, tt | 0.9998 | | | schematic | met |
-| record_corners (tone_corr) | at least 0.9 | 0.9998 | 0.9983 | 0.9994 | schematic | met |
+| record_corners (tone_corr) | at least 0.9 | 0.9998 | 0.9994 | 0.9998 | schematic | met |
 | int1_loop_margin (deg) | at least 60 | 84.6 | 87.6 | 82.1 | schematic | met |
 | int1_cm_loop_margin (deg) | at least 45 | 114.5 | 100.6 | 114.3 | schematic | met |
 | int2_loop_margin (deg) | at least 60 | 83.0 | 86.2 | 81.1 | schematic | met |
 | int2_cm_loop_margin (deg) | at least 45 | 114.6 | 101.8 | 114.9 | schematic | met |
-| bias_startup (us, worst of ramp_us 0, 1, 1000) | at most 20 | 0.84 | 0.97 | 0.60 | schematic | met |
+| bias_startup (us, worst of ramp_us 0, 1, 1000) | at most 20 | 0.84 | 0.94 | 0.60 | schematic | met |
 | test_density (density_err, vtest -0.2, 0, 0.2) | at most 0.02 | 0 | 0 | 0 | schematic | met |
-| test_density_mismatch (5 samples, vtest -0.2, 0.2) | at most 0.02 | at most 0.0039 | | | schematic | met |
-| preamp_settling (ms, own row) | at most 1000 | 207 | 814 | 93 | schematic | met |
-| preamp_offset (mV, own row, 20 samples) | at most 35 | 22.6 | | | schematic | met |
+| test_density_mismatch (5 samples, vtest -0.2, 0.2) | at most 0.02 | at most 0.0078 | | | schematic | met |
+| preamp_settling (ms, own row) | at most 1000 | 210 | 887 | 90 | schematic | met |
+| preamp_offset (mV, own row, 20 samples) | at most 35 | 23.0 | | | schematic | met |
 | model_sndr, model_counts, logic and flow rows | | | | | | not built yet |
 
-The planted fault (three of the six feedback capacitor
-units left out) was caught by preamp_gain. The whole run took 95 minutes on
-8 cores, over the 45 minutes that a run must stay within
-(`doc/ci_time.rst`). test and record run at a faster solver setting and
-repeat at the tight one after a "timestep too small" stop, which one of the
-19 test runs did in that run (`doc/failures/xspice_trtol.rst`). The
+The own row preamp_offset runs at tt. The same 20 samples run by hand at
+ss_cold and ff_hot read at most 23.9 and 27.2 mV (`doc/preamp.rst`). The
+planted fault (three of the six feedback capacitor units left out) was
+caught by preamp_gain. The whole run took 79 minutes on 8 cores, inside
+the 90 minutes that a run must stay within but over the 30 minutes that CI
+aims at (`doc/ci_time.rst`). test and record run at a faster solver setting
+and repeat at the tight one after a "timestep too small" stop, which none
+of the 22 runs did in that run (`doc/failures/xspice_trtol.rst`). The
 crossings of the specification's ranges are in `doc/crossings.rst`.
 
 ## Design notes
@@ -74,7 +76,9 @@ divider from the level-shifted output, which multiplies the chain's
 resistance for the high-pass corner. The lower eight elements of the
 inverting chain sit in a lag well that follows the level-shifted output at
 DC and the divider tap above about 2 Hz, which holds the output offset under
-mismatch inside the project's 35 mV row (``doc/preamp.rst``). Cin is 120 pF a side because the gate
+mismatch inside the project's 35 mV row (``doc/preamp.rst``); a PMOS
+gate on vpr over the lag well draws out the well current that would
+otherwise lift it at ff_hot (``doc/failures/offset_ff_hot.rst``). Cin is 120 pF a side because the gate
 current has full shot noise, which Cin divides down. The notes in
 `doc/failures/` give each design failure met on the way, with its cause and
 fix, and `doc/design_review.rst` keeps the review findings with the run that
