@@ -18,6 +18,7 @@ deps:
 include mk/rtl.mk
 include mk/crossings.mk
 include mk/recovery.mk
+include mk/layout.mk
 
 # Measurement scripts and logic
 test: deps rtl

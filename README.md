@@ -124,6 +124,7 @@ every configuration in `signoff/` and prints the pending list.
 | `make crossings` | each block's shortest bench at the crossing corners of `sweeps/crossings.toml`, outside CI |
 | `make crossings-channel` | the whole-channel test bench at chosen crossing corners, outside CI |
 | `make recovery` | the preamp's overload recovery after a 10 mV, 1 ms electrode step at tt, ss_cold and ff_hot, outside CI (`doc/preamp.rst`) |
+| `make layout` | draws preamp_core by `layout/preamp_core.tcl` into `build/layout/preamp_core.gds`, outside CI (`doc/layout.rst`) |
 
 ## Repository
 
@@ -136,4 +137,5 @@ every configuration in `signoff/` and prints the pending list.
 | `tests/` | tests of the measurement scripts and of the runners (`tests/cases/` holds our own inputs and two stand-ins for ngspice) |
 | `signoff/` | the configuration, its locked limits and the pending list |
 | `sweeps/` | configurations outside CI (the crossing corners, the overload recovery, and the clockgen timing from which preamp_thd's bench phases are set) |
+| `layout/` | the Magic Tcl script of the drawn preamp core and the step that adds the resistor layers to its GDS |
 | `doc/` | the design review table, design notes and one note per design failure |
