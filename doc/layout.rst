@@ -82,6 +82,50 @@ input node's capacitance. out1 carries 16 times its estimate, which moves
 the OTA's second pole and must be judged by preamp_loop on the extracted
 core.
 
+The core on the channel's benches
+---------------------------------
+A scratch clone of 4690515, with preamp_core's layout key in
+``signoff/channel.toml`` and the cparasitic lines taken out of preamp_core
+and preamp_ota, ran ``signoff sim signoff/channel.toml BENCH --corner
+tt,ss_cold,ff_hot --samples 0`` on the extracted core (capacitance only):
+
+==============================  ==========  ==========  ==========
+Figure                          tt          ss_cold     ff_hot
+==============================  ==========  ==========  ==========
+gain_db                         45.816      45.725      45.641
+f_high_khz                      44.63       36.30       55.71
+f_low_hz                        11.90       3.41        24.61
+nominal out - vcm               9.76 mV     10.54 mV    -4.23 mV
+vn_uvrms                        3.6534      3.0861      4.6124
+pm_deg                          111.73      108.34      116.39
+start_ms                        339.69      1109.06     115.16
+bias start_us (worst ramp)      1.00        1.22        1.01
+thd_db                          -66.35      -66.87      -80.00
+==============================  ==========  ==========  ==========
+
+Every row holds but preamp_noise at ff_hot (4.61 uVrms against 4, lower
+than the schematic's 4.97) and the own row preamp_settling at ss_cold
+(1109 ms against 1000, ``doc/failures/settling_extracted.rst``). The gain
+falls by about 0.2 dB against the schematic, because the Cf array's plate
+coupling and wiring add about 17 fF to each side's 522 fF. Until the
+power-up is mended the channel keeps the core's schematic with its wire
+loads, and record, test, the mismatch samples of preamp_offset and the
+planted fault were not run on the extracted core.
+
+The extracted core is much dearer to simulate. Magic extracts every finger
+as a device of its own, so the core's netlist holds 382 PMOS and 51 NMOS
+instances of the PSP model (the schematic holds 89 lines of MOS with their
+ng), 82 cap_cmim (the 18 shorted Cf dummies among them) and 2328
+capacitors of wiring. The PSP model takes most of a channel run's time
+(``doc/ci_time.rst``), and a preamp_thd run on the extracted core took
+73 to 79 minutes a corner against about 20 on the schematic, with up to eight runs sharing the 8 cores. A CI run with record and test
+on it would not fit the 90-minute bound, so the switch also needs the
+fingers of each device merged in the netlist that the runs take (signoff's
+``extracted`` key accepts the project's own netlist if it matches the
+schematic and holds at least half of Magic's capacitance). The planted fault patches
+only ``cells/preamp_core.spice``, so once the layout is in the runs it must
+leave the same Cf units out of ``layout/preamp_core.tcl`` as well.
+
 Traps
 -----
 - The kit's cap_cmim generator clamps w and l to 30 um and only warns on
