@@ -934,16 +934,6 @@ proc core::place {cell name {flip 0}} {
     return $bbox
 }
 
-# Move an instance so that its bounding box's lower left corner is at x y
-proc core::moveto {name x y} {
-    select cell $name
-    box values {*}[lmap value [select bbox] {set value ${value}um}]
-    magic::move to ${x}um ${y}um
-    set bbox [select bbox]
-    select clear
-    return $bbox
-}
-
 proc core::width {bbox} {
     return [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
 }
@@ -1012,10 +1002,10 @@ proc preamp_core {} {
     set lag [core::place preamp_lagcap lagcap]
     core::place preamp_cin_non cin_non 1
     core::place preamp_cin_inv cin_inv
-    set cin [core::moveto cin_non [expr {[core::width $lag] + 20.0}] 0]
-    set cin [core::moveto cin_inv [expr {[lindex $cin 2] + 5.0}] 0]
+    set cin [rows::shift cin_non [expr {[core::width $lag] + 20.0}] 0]
+    set cin [rows::shift cin_inv [expr {[lindex $cin 2] + 5.0}] 0]
     set roof [lindex $cin 3]
-    set lag [core::moveto lagcap 8.0 [expr {$roof - [lindex $lag 3] + [lindex $lag 1]}]]
+    set lag [rows::shift lagcap 8.0 [expr {$roof - [lindex $lag 3] + [lindex $lag 1]}]]
 
     # channel
     set buses [dict create]
@@ -1035,11 +1025,11 @@ proc preamp_core {} {
     core::place preamp_cres cres
     set inputs [expr {([lindex [core::spot ota inp] 0] + [lindex [core::spot ota inn] 2]) / 2.0}]
     set exits [expr {([lindex [core::spot cin_non nnon] 0] + [lindex [core::spot cin_inv ninv] 2]) / 2.0}]
-    set ota [core::moveto ota [expr {round(($exits - $inputs) * 200) / 200.0}] $floor]
-    set cf [core::moveto cf [expr {[lindex $ota 0] - 10.0 - [core::width $cf]}] $floor]
-    core::moveto bias [expr {[lindex $cf 0] - 12.0 - [core::width $bias]}] $floor
-    set network [core::moveto network [expr {[lindex $ota 2] + 10.0}] $floor]
-    core::moveto cres [expr {[lindex $network 2] + 8.0}] $floor
+    set ota [rows::shift ota [expr {round(($exits - $inputs) * 200) / 200.0}] $floor]
+    set cf [rows::shift cf [expr {[lindex $ota 0] - 10.0 - [core::width $cf]}] $floor]
+    rows::shift bias [expr {[lindex $cf 0] - 12.0 - [core::width $bias]}] $floor
+    set network [rows::shift network [expr {[lindex $ota 2] + 10.0}] $floor]
+    rows::shift cres [expr {[lindex $network 2] + 8.0}] $floor
 
     # Cin exits
     foreach {instance net} {cin_non nnon cin_inv ninv} {
