@@ -24,7 +24,8 @@ above the channel the other five cells stand in one row: bias, the Cf
 array, preamp_ota, the input network (level shifter, divider, both chains,
 lag chain and leaker) and Cres. Every port drops to its bus on Metal4.
 vss runs between the nnon and ninv buses, which lowered their coupling from
-60 to 45 fF, and out takes the top bus.
+60 to 45 fF against a first cut of the same script with the two buses side
+by side (``signoff extract`` of both), and out takes the top bus.
 
 The Cf units of both sides form one 3 x 4 common-centroid array (ABBA,
 BAAB, ABBA) inside a ring of 18 MIM dummies of their size on vss. The input
@@ -73,14 +74,17 @@ nnon        649          inp 189, tail 150, vss 86, ninv 45 30
 ninv        666          inn 189, tail 150, vss 89, nnon 45 30
 out         238          vss 134, vdd 67                    20
 x           254          vss 96, vpr 51, wl 46              10
-out1        about 160    inside preamp_ota                  10
+out1        about 160    inside preamp_ota (1)              10
 ==========  ===========  =================================  ==========
+
+(1) From ``signoff extract`` of preamp_ota drawn alone, in a scratch
+configuration of that cell.
 
 Most of the input load lies inside the parts (the Cin arrays' straps and
 the pair's gate to tail), so it is no surprise; it adds about 0.5% to the
 input node's capacitance. out1 carries 16 times its estimate, which moves
-the OTA's second pole and must be judged by preamp_loop on the extracted
-core.
+the OTA's second pole; preamp_loop on the extracted core still reads
+108.34 deg at ss_cold (table below).
 
 The core on the channel's benches
 ---------------------------------
