@@ -228,7 +228,7 @@ finding stands on ``signoff/pending``.
        wl (2 um / 20 um on vpr) brings the worst samples to 23.01, 23.87 and
        27.23 mV at tt, ss_cold and ff_hot and raises the noise by 0.0006,
        0.0002 and 0.0011 uVrms, to 3.8049, 3.1226 and 4.9748: at tt that is
-       0.0003 over the cells before the MIM work, at ff_hot the same at four
+       0.0003 over the lag cells of 97d1874, at ff_hot the same at four
        places (``doc/failures/offset_ff_hot.rst``). Every other preamp row
        holds at tt, ss_cold and ff_hot; THD reads -67.21, -70.41 and
        -75.04 dB (``doc/preamp.rst``; ``doc/failures/lag_well_mim.rst``,
