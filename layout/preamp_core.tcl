@@ -136,6 +136,22 @@ proc preamp_cf {cell} {
             set top [expr {$y + $plate}]
             if {$i == 0 || $i == 5 || $j == 0 || $j == 4} {
                 caps_place $unit dummy[incr d] $x $y
+
+                # Every dummy gets its own TopVia1 stub out of the ring, so that its plates
+                # are shorted even where a spine cuts one of the bridge layers.
+                if {$j == 0 || $j == 4} {
+                    set out [expr {$j == 0 ? -1 : 1}]
+                    set edge [expr {$j == 0 ? $y : $y + $plate}]
+                    caps_box m5 [expr {$cx - 1}] $edge [expr {$cx + 1}] [expr {$edge + $out * 1.4}]
+                    caps_box via5 [expr {$cx - 0.5}] [expr {$edge + $out * 0.4}] [expr {$cx + 0.5}] [expr {$edge + $out * 1.4}]
+                    caps_box m6 [expr {$cx - 1}] $cy [expr {$cx + 1}] [expr {$edge + $out * $stub}]
+                } elseif {$i == 0 || $i == 5} {
+                    set out [expr {$i == 0 ? -1 : 1}]
+                    set edge [expr {$i == 0 ? $x : $x + $plate}]
+                    caps_box m5 $edge [expr {$cy - 1}] [expr {$edge + $out * 1.4}] [expr {$cy + 1}]
+                    caps_box via5 [expr {$edge + $out * 0.4}] [expr {$cy - 0.5}] [expr {$edge + $out * 1.4}] [expr {$cy + 0.5}]
+                    caps_box m6 $cx [expr {$cy - 1}] [expr {$edge + $out * $stub}] [expr {$cy + 1}]
+                }
                 continue
             }
             set outer [expr {$i == 1 || $i == 4}]
@@ -193,30 +209,6 @@ proc preamp_cf {cell} {
         for {set j 0} {$j <= 3} {incr j} {
             foreach layer {m5 m6} {
                 caps_box $layer [expr {$cx - 1}] [expr {[lindex $ys $j] + $half}] [expr {$cx + 1}] [expr {[lindex $ys [expr {$j + 1}]] + $half}]
-            }
-        }
-    }
-
-    # Every dummy gets its own TopVia1 stub out of the ring, so that its plates
-    # are shorted even where a spine cuts one of the bridge layers.
-    for {set j 0} {$j <= 4} {incr j} {
-        for {set i 0} {$i <= 5} {incr i} {
-            set x [lindex $xs $i]
-            set y [lindex $ys $j]
-            set cx [expr {$x + $half}]
-            set cy [expr {$y + $half}]
-            if {$j == 0 || $j == 4} {
-                set out [expr {$j == 0 ? -1 : 1}]
-                set edge [expr {$j == 0 ? $y : $y + $plate}]
-                caps_box m5 [expr {$cx - 1}] $edge [expr {$cx + 1}] [expr {$edge + $out * 1.4}]
-                caps_box via5 [expr {$cx - 0.5}] [expr {$edge + $out * 0.4}] [expr {$cx + 0.5}] [expr {$edge + $out * 1.4}]
-                caps_box m6 [expr {$cx - 1}] $cy [expr {$cx + 1}] [expr {$edge + $out * $stub}]
-            } elseif {$i == 0 || $i == 5} {
-                set out [expr {$i == 0 ? -1 : 1}]
-                set edge [expr {$i == 0 ? $x : $x + $plate}]
-                caps_box m5 $edge [expr {$cy - 1}] [expr {$edge + $out * 1.4}] [expr {$cy + 1}]
-                caps_box via5 [expr {$edge + $out * 0.4}] [expr {$cy - 0.5}] [expr {$edge + $out * 1.4}] [expr {$cy + 0.5}]
-                caps_box m6 $cx [expr {$cy - 1}] [expr {$edge + $out * $stub}] [expr {$cy + 1}]
             }
         }
     }
