@@ -219,14 +219,15 @@ time, so the deck stays at gear.
 Latest whole run
 ----------------
 
-``.ci/run`` on a clean clone of commit 1b9d161 (the preamp with the wl
-leaker, preamp_thd on bench phases) with ``../shared`` beside it, on 8
-cores and an otherwise idle machine, took 79 minutes of wall clock (00:49
-to 02:08), exit 0, and ended ``SIGNOFF OPEN`` with 17 of 25 rows met and
-the planted fault caught. ``signoff run signoff/channel.toml`` took 4698 s
-of it and ``make test`` under a minute. Each run is one ngspice thread, so
-its wall clock is its CPU time; the times below are from the first and last
-file written in each run's folder.
+``.ci/run`` on a clean clone of commit 5a0012f (the same cells as 1b9d161,
+with the layout script added outside CI) with ``../shared`` beside it, on
+8 cores and an otherwise idle machine, took 66 minutes of wall clock
+(3966 s, 04:17 to 05:23), exit 0, and ended ``SIGNOFF OPEN`` with 17 of 25
+rows met, every figure equal to the run of 1b9d161, and the planted fault
+caught. ``signoff run signoff/channel.toml`` took 3955 s of it and ``make
+test`` under a minute. Each run is one ngspice thread, so its wall clock is
+its CPU time; the times below are from the first and last file written in
+each run's folder.
 
 .. list-table:: Runs of that ``signoff run signoff/channel.toml``
    :header-rows: 1
@@ -238,39 +239,39 @@ file written in each run's folder.
      - From, to (min into the run)
    * - test
      - 9 corner runs and 10 mismatch samples
-     - 16.8 to 21.0, all at the fast setting, none repeated
-     - 367.8
-     - 3.3, 77.8
+     - 14.6 to 17.6, all at the fast setting, none repeated
+     - 305.0
+     - 3.2, 65.5
    * - record
      - 3
-     - 36.9 to 39.2
-     - 114.7
-     - 0.3, 39.5
+     - 33.0 to 35.4
+     - 103.0
+     - 0.3, 35.8
    * - preamp_thd
      - 3
-     - 19.2 to 21.2 (bench phases, gear, 2.51 ms each)
-     - 61.0
-     - 0.0, 21.3
+     - 17.1 to 19.1 (bench phases, gear, 2.51 ms each)
+     - 54.4
+     - 0.0, 19.2
    * - preamp_ac
      - 3 corner runs and 20 mismatch samples at tt
      - 0.1 to 0.3, with the settling transient
-     - 5.0
-     - 0.0, 62.9
+     - 4.0
+     - 0.0, 53.7
    * - bias_startup
      - 9
-     - 0.1 to 1.0
-     - 3.4
-     - 2.0, 4.2
+     - 0.1 to 1.2
+     - 3.6
+     - 1.9, 4.4
    * - int1_loop
      - 3
      - 0.8 to 1.0
      - 2.7
-     - 0.3, 2.0
+     - 0.3, 1.9
    * - preamp_powerup
      - 3
-     - 0.3 to 0.8
-     - 1.7
-     - 59.7, 61.2
+     - 0.2 to 0.7
+     - 1.4
+     - 51.2, 52.5
    * - int2_loop, preamp_loop, preamp_noise
      - 3 each
      - under 0.3
@@ -280,17 +281,19 @@ file written in each run's folder.
      - 3
      - under 0.4
      - 0.4
-     - 77.9, 78.3
+     - 65.5, 65.9
 
-The runs add up to 558 CPU minutes, so 8 cores cannot finish in less than
-70. The critical path is the test bench. Its 19 runs go out in waves beside
-record and preamp_thd, and the last four started 57 to 60 minutes into the
-run and ended at 76 to 78, with four cores idle over those 18 minutes. The
-planted fault runs after every bench, which adds half a minute. Moving
-preamp_thd onto bench phases took its three runs from 152 to 61 CPU
-minutes.
+The runs add up to 476 CPU minutes, so 8 cores cannot finish in less than
+60. The critical path is the test bench. Its 19 runs go out in waves beside
+record and preamp_thd, and the last four started about 50 minutes into the
+run and ended at 64 to 66, with four cores idle over that time. The
+planted fault runs after every bench, which adds half a minute. The same
+cells in the run of 1b9d161 took 79 minutes and 558 CPU minutes, every run
+about a sixth longer, on the same machine; we did not find what else ran
+then. Moving preamp_thd onto bench phases took its three runs from 152 to
+about 60 CPU minutes.
 
-The runs before: 4f43c3d took 95 minutes (694 CPU minutes, preamp_thd with
+The runs before: 1b9d161 took 79 minutes (558 CPU minutes, the same cells), 4f43c3d 95 minutes (694 CPU minutes, preamp_thd with
 clockgen at gear), 7a6f478 83 minutes (593 CPU minutes, preamp_thd at
 trapezoidal), 9b586e3 90 minutes, f4f5e32 85 minutes, and e883b97 at the
 tight setting throughout 113 minutes. The landing of d3d62bc passed CI in
@@ -298,6 +301,6 @@ tight setting throughout 113 minutes. The landing of d3d62bc passed CI in
 
 A whole run is inside the 90-minute bound but over the 30 minutes that CI
 aims at, and ci-time stays on ``signoff/pending``. The test runs set most of
-it: at 17 to 21 minutes each, the 19 of them alone need 46 minutes of 8
+it: at 15 to 18 minutes each, the 19 of them alone need 38 minutes of 8
 cores, and no setting that we tried makes a channel run cheaper without
 stopping it (see above).

@@ -207,7 +207,7 @@ finding stands on ``signoff/pending``.
        ``xtrtol 7`` (about half the time points) and repeat at the tight
        setting only after a stop (``scripts/channel_tran.tcl``), and the
        THD record is half as long and runs on bench phases (R21). The
-       whole CI run of 1b9d161 took 79 minutes, inside the 90-minute
+       whole CI run of 5a0012f took 66 minutes, inside the 90-minute
        bound but over the 30-minute aim, and no cheaper setting that we
        tried runs without stops (``doc/ci_time.rst``).
      - CI's recorded wall time in ``doc/ci_time.rst``; listed on

@@ -25,7 +25,8 @@ hand-written SPICE subcircuit on the kit's devices.
 ## Results
 
 All figures below come from one whole CI run (`.ci/run` on a clean clone of
-commit 1b9d161, with `../shared` beside it), and every one of them is judged
+commit 5a0012f, with `../shared` beside it; the run of 1b9d161 gave the same
+figures), and every one of them is judged
 on the schematic with junction areas and estimated wire loads. Nothing is
 drawn or extracted yet. The run ended `SIGNOFF OPEN`: everything that failed
 is on `signoff/pending`, and the channel is not signed off. preamp_settling
@@ -56,7 +57,7 @@ and preamp_offset are rows of the project's own.
 The own row preamp_offset runs at tt. The same 20 samples run by hand at
 ss_cold and ff_hot read at most 23.9 and 27.2 mV (`doc/preamp.rst`). The
 planted fault (three of the six feedback capacitor units left out) was
-caught by preamp_gain. The whole run took 79 minutes on 8 cores, inside
+caught by preamp_gain. The whole run took 66 minutes on 8 cores, inside
 the 90 minutes that a run must stay within but over the 30 minutes that CI
 aims at (`doc/ci_time.rst`). test and record run at a faster solver setting
 and repeat at the tight one after a "timestep too small" stop, which none
