@@ -12,7 +12,7 @@ all: rtl
 deps:
 	@command -v tclsh >/dev/null && echo 'package require math::fourier' | tclsh >/dev/null 2>&1 \
 	  || { apt-get update && apt-get install -y tcl tcllib; }
-	@for tool in ngspice iverilog vvp $(SIGNOFF); do \
+	@for tool in ngspice iverilog vvp magic $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 include mk/rtl.mk
@@ -25,10 +25,10 @@ test: deps rtl
 	tclsh tests/run.tcl
 
 # Recording at the typical corner
-record: deps rtl
+record: deps rtl extract
 	$(SIGNOFF) sim $(CONFIG) record --corner tt
 
-signoff: deps rtl
+signoff: deps rtl extract
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

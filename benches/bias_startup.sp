@@ -30,8 +30,10 @@ xmux out vcm vcm vcm 0 0 sp sn tst tstb rst rstb vdd 0 testmux
 xsmp sp sum vcm vrefp vrefn 0 vdd vdd 0 vdd 0 0 vdd vdd 0 sampler
 
 * zero-current state of the beta multiplier
+* The extracted core is flat, so the bias cell's ns is xbias_ns. ngspice drops an .ic
+* on a node that does not exist without a word.
 .param vbp0={vdd*(1-min(ramp_us,1))}
-.ic v(xdut.vbp)=vbp0 v(xdut.vbn)=0 v(xdut.xbias.ns)=0
+.ic v(xdut.vbp)=vbp0 v(xdut.vbn)=0 v(xdut.xbias_ns)=0
 
 .control
 save i(vsense) v(vdd)

@@ -30,6 +30,10 @@ xdut elec refp out out vcm ib1 ib2 vdd 0 preamp_core
 * before the step at either setting and with a 20 us step limit; abstol 1e-15 stopped
 * the operating point (doc/preamp.rst, Overload recovery).
 .option reltol=1e-5
+* At reltol 1e-5 the Newton run from the settled start needs more than 20,000
+* iterations at ss_cold on the extracted core, and ngspice's transient fallback
+* then stopped at a false operating point with vcm at 0.38 V.
+.option itl1=100000
 * trtol 1 against the default 7: at ss_cold the step's edge stopped the run with
 * "timestep too small" at vcm (doc/failures/recovery_stop.rst); trtol 1 ran through,
 * and so did the header's reltol 1e-4 and trap, but those left out drifting 0.3 mV

@@ -72,8 +72,8 @@ xcfinv5 fbk ninv cap_cmim w=7.63u l=7.63u
 xcfinv6 fbk ninv cap_cmim w=7.63u l=7.63u
 
 * reservoir on out
-* One MIM unit of 40.8 um square (2.5 pF, 1,665 um2): the core keeps 2,028 um2 under MIM.gR's
-* 174,800, where 5 pF would keep 359. A thin-oxide NMOS with its gate on out leaks 12 to 250 nA at ff_hot over out's swing,
+* One MIM unit of 40.8 um square (2.5 pF, 1,665 um2): the core keeps 5,362 um2 under MIM.gR's
+* 174,800, where 5 pF would keep 3,693. A thin-oxide NMOS with its gate on out leaks 12 to 250 nA at ff_hot over out's swing,
 * exponentially in out, and read THD -60.7 dB there; 2.5 pF of MIM reads -76.0 dB, 5 pF -84.7
 * (doc/failures/cres_pin_order.rst).
 xcres out vss cap_cmim w=40.8u l=40.8u ; 2.5 pF
@@ -152,24 +152,21 @@ xmpnon22 nonc22 vpr nonc21 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u 
 xmpnon23 nonc23 vpr nonc22 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmpnon24 vbin vpr nonc23 vbin sg13_lv_pmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-* wire loads
-xcw1 nnon vss cparasitic c=30f
-xcw2 ninv vss cparasitic c=30f
-xcw3 out vss cparasitic c=20f
-xcw4 x vss cparasitic c=10f
+* No wire loads: every run takes the netlist extracted from layout/preamp_core.tcl,
+* which carries the wiring of the drawn core.
 
 * well lag: DC loop gain above the gain at f_low
 * An input-referred error reaches out multiplied by G_self / (2 pi Cf f_low), about 80 at
 * tt, because at DC the feedback reaches ninv only through the chain (doc/failures/
 * preamp_offset.rst). The lower eight inverting elements take their body from wl, which
-* follows ls at DC and x above a pole near 2 Hz at tt. At DC a move of out therefore reaches
+* follows ls at DC and x above a pole near 4 Hz at tt. At DC a move of out therefore reaches
 * the chain through its body as well, with the 22 times larger swing of ls, and the loop
 * gain at DC rises several times. Above the pole wl rides on x as the whole well did
 * before, so gain and noise keep their values and f_low falls by about a fifth. Only the lower eight are in
 * the lag well: they take half the drop but sit closest to x, so their sources and
 * drains forward bias the well least (about an eighth of the chain's junction current).
 xwl1 ls vpr wr1 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u ; 12 in series of 0.2u/30u: about 7.8 GOhm at tt on vpr, scaled by width from 6 x 0.3u/30u (2.6)
-xwl2 wr1 vpr wr2 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u ; narrower and longer chain for the same pole with a third of the MIM (R19)
+xwl2 wr1 vpr wr2 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u ; narrower and longer than the earlier 6 x 0.3u/30u on 30 pF (R19)
 xwl3 wr2 vpr wr3 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u ; own n-well on ls, so the well sinks
 xwl4 wr3 vpr wr4 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u ; the junction current at power-up
 xwl5 wr4 vpr wr5 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u ; gate current of the twelve to vpr flows through the chain and sets wl under ls:
@@ -180,8 +177,7 @@ xwl9 wr8 vpr wr9 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u
 xwl10 wr9 vpr wr10 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u
 xwl11 wr10 vpr wr11 ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u
 xwl12 wr11 vpr wl ls sg13_lv_pmos w=0.2u l=30u ad=0.06p as=0.06p pd=1u ps=1u
-xcwl1 wl x cap_cmim w=57.74u l=57.74u ; 10 pF in two Cin units, pole near 2 Hz at tt as with 30 pF before
-xcwl2 wl x cap_cmim w=57.74u l=57.74u
+xcwl wl x cap_cmim w=57.74u l=57.74u ; 5 pF, one Cin unit: pole near 4 Hz at tt, so out settles at ss_cold (doc/failures/settling_extracted.rst)
 * wl leaker: the lower eight elements' bodies pass about 4 pA into wl at ff_hot, which sat
 * 14.6 mV over ls there and put out 15.4 mV low (6.6 mV high at tt, where the lag chain's own
 * gate current holds wl under ls). A gate on vpr over wl draws tunnelling current out of wl,

@@ -23,5 +23,4 @@ xm11 out vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ad=4.8p as=5.4p pd=36.8u ps=4
 * Miller compensation
 xrz out1 nz vss rppd w=1u l=15u b=0 ; about 1/gm of xm10
 xcc nz out cap_cmim w=51.6u l=51.6u ; 4 pF, a quarter of the 16 pF before (R19): phase margin 109 deg at ss_cold, against 55
-xcw1 out1 vss cparasitic c=10f
 .ends preamp_ota

@@ -4,8 +4,8 @@ Design review
 The channel plan was reviewed before any circuit was drawn, by readers who had
 only the requirements and the plan and who worked concrete cases by hand and
 with difference-equation models of the loop. A second reading of the plan
-added case S1, and case D1 was found in simulation while the preamp was
-built. The table keeps every finding with the run that now covers it.
+added case S1, and cases D1 and D2 were found in simulation while the preamp
+was built. The table keeps every finding with the run that now covers it.
 "Pending" means the part that covers the finding is not built yet, and the
 finding stands on ``signoff/pending``.
 
@@ -132,6 +132,19 @@ finding stands on ``signoff/pending``.
        chain for the high-pass corner, and Cin of 120 pF.
      - ``preamp_ac``, ``preamp_noise`` and ``preamp_powerup`` at every
        corner.
+   * - D2
+     - Found while building the preamp: vpr sits at 16 mV at ss_cold,
+       because the replica's sink xm12 drops into triode, and the replica
+       carries 3.2 nA instead of about 13 nA.
+     - medium
+     - Not fixed. Each chain element still carries 0.13 nA against
+       0.032 nA of gate current at ss_cold. Four recorded attempts either
+       raised the input noise at every corner without lifting vpr or let
+       the replica leave saturation at ff_hot
+       (``doc/failures/bias_vpr_ss_cold.rst``). No row of the
+       specification moves with it: every preamp row but preamp_noise at
+       ff_hot holds at ss_cold on the extracted core.
+     - ``preamp_ac``, ``preamp_noise`` and ``preamp_powerup`` at ss_cold.
    * - R12
      - The divider multiplies the mismatch of the two chain drops into the
        output offset. Twenty mismatch samples at tt put out between 27.6 mV
@@ -234,8 +247,9 @@ finding stands on ``signoff/pending``.
        -75.04 dB (``doc/preamp.rst``; ``doc/failures/lag_well_mim.rst``,
        ``doc/failures/powerup_stop.rst``). Cin did not grow.
      - The preamp rows of ``signoff run signoff/channel.toml`` at every
-       corner; the DRC of the drawn core, once it is drawn (drawn-core on
-       ``signoff/pending``).
+       corner, on the extracted core; the DRC of the drawn core with the
+       recommended rules in ``signoff run signoff/preamp_core.toml`` (0
+       errors, 169,435 um2 of MIM, ``doc/layout.rst``).
    * - R21
      - clockgen sets half the cost of a channel run, and preamp_thd carried
        it.
@@ -252,23 +266,26 @@ finding stands on ``signoff/pending``.
      - medium
      - Recorded, not fixed; the specification has no row. ``make recovery``
        runs a 10 mV, 1 ms electrode step at tt, ss_cold and ff_hot and
-       prints the times back within 10 mV and 1 mV: 62.35 and 104.44 ms at
-       tt, 365.06 and 559.13 ms at ss_cold, 28.64 and 45.16 ms at ff_hot
-       (cells with the wl leaker, step at 1 s; the deck's stop at ss_cold
-       and the late start in ``doc/failures/recovery_stop.rst``).
+       prints the times back within 10 mV and 1 mV. On the extracted core
+       with the 5 pF lag they read 44.14 and 93.19 ms at tt, 219.60 and
+       454.52 ms at ss_cold, 26.27 and 36.31 ms at ff_hot; on the schematic
+       with the 10 pF lag 62.35 and 104.44 ms, 365.06 and 559.13 ms, 28.64
+       and 45.16 ms (step at 1 s; the deck's stop at ss_cold and the late
+       start in ``doc/failures/recovery_stop.rst``).
      - ``make recovery``, with its figures in ``doc/preamp.rst``; its
        measurement script by the recovery cases of ``tests/run.tcl``.
    * - R23
      - MIM dummies and the modulator count against MIM.gR.
      - high
-     - Core fixed in the schematic, channel not. The core with its planned
-       dummies (18 Cf-size MIM dummies round the Cf array, metal-only
-       dummies at the Cin edges) holds 172,772 um2 (cells of 3fdc1a8). The
-       modulator adds 11,989, so the channel holds 184,761, over the rule
-       for a chip; Cin cannot shrink and Cc, the lag, Cres and Cf hold their
-       figures only as MIM.
-     - The MIM table in ``doc/preamp.rst``; the DRC of the drawn core once
-       it is drawn; mim-channel on ``signoff/pending``.
+     - Core fixed, channel not. The drawn core with its dummies (18
+       Cf-size MIM dummies round the Cf array, metal-only dummies at the
+       Cin edges) holds 169,435 um2, with the lag capacitor down to one
+       unit (``doc/failures/settling_extracted.rst``). The modulator adds
+       11,989 from its device sizes, so the channel holds 181,424, over the
+       rule for a chip; Cin cannot shrink and Cc, the lag, Cres and Cf hold
+       their figures only as MIM.
+     - The DRC of ``signoff run signoff/preamp_core.toml``; the MIM table
+       in ``doc/preamp.rst``; mim-channel on ``signoff/pending``.
    * - W1
      - Input noise at ff_hot is 4.97 uVrms against 4. The reviewer's kit runs
        put most of the pair's gate current in gate-drain tunnelling, which
@@ -299,14 +316,19 @@ finding stands on ``signoff/pending``.
        ss_cold power-up read 814 ms against the own row's 1000 ms. The lag
        is now 10 pF with three times the resistance (R19), f_low 13.48 Hz
        at tt, and the ss_cold power-up reads 904.7 ms (cells of 3fdc1a8) and
-       886.67 ms with the wl leaker (f_low 13.43 Hz at tt).
+       886.67 ms with the wl leaker (f_low 13.43 Hz at tt). On the
+       extracted core the power-up at ss_cold took 1109 ms, and the lag
+       capacitor went to 5 pF, which puts the pole near 4 Hz at tt. The
+       gain then peaks 0.034 dB over its 1 kHz value at 45 Hz at tt, and
+       the power-up at ss_cold reads 861.64 ms
+       (``doc/failures/settling_extracted.rst``).
      - ``preamp_ac`` (f_low_hz) and ``preamp_powerup`` at every corner.
    * - W4
      - The preamp holds about 198,000 um2 of MIM, over the kit's recommended
        174,800 um2 for a chip (MIM.gR); the lag adds 20,000 um2.
      - medium
-     - Fixed for the core as R19 and R23: 172,772 um2 with its planned
-       dummies. The channel's 184,761 stays on ``signoff/pending`` as
+     - Fixed for the core as R19 and R23: 169,435 um2 as drawn, with its
+       dummies. The channel's 181,424 stays on ``signoff/pending`` as
        mim-channel.
      - As R19 and R23.
    * - W5
@@ -315,4 +337,4 @@ finding stands on ``signoff/pending``.
      - low
      - No fault. Cc is now one 4 pF unit of 51.6 um square (2,663 um2), and
        Cres one 2.5 pF unit of 40.8 um square (1,665 um2).
-     - The drawn core's DRC, once it is drawn.
+     - The DRC of ``signoff run signoff/preamp_core.toml``.

@@ -4,8 +4,8 @@ The drawn preamp core
 ``layout/preamp_core.tcl`` draws preamp_core with preamp_ota and bias from
 the kit's Magic device generators, and ``make layout`` writes
 ``build/layout/preamp_core.gds`` and adds the resistor layers that Magic
-leaves out (``layout/finish_gds.py``). The core is 1094.92 um by 507.15 um
-(555,289 um2) and holds 172,769 um2 of MIM, dummies included, under the
+leaves out (``layout/finish_gds.py``). The core is 1035.38 um by 507.15 um
+(525,093 um2) and holds 169,435 um2 of MIM, dummies included, under the
 174,800 um2 of rule MIM.gR.
 
 .. image:: preamp_core_layout.png
@@ -13,10 +13,13 @@ leaves out (``layout/finish_gds.py``). The core is 1094.92 um by 507.15 um
 Floorplan
 ---------
 The two Cin arrays sit side by side along the bottom, with the lag
-capacitor to their left. Each holds its 24 units of 5 pF in a 6 x 4 array
+capacitor (one 5 pF unit) to their left. Each holds its 24 units of 5 pF in a 6 x 4 array
 inside a ring of metal-only dummy plates (four quarters each, because a
 whole plate over 30 um wide needs slits off MIM), so the outer units see
-the same metal as the inner ones without adding MIM. The non-inverting
+the same metal as the inner ones without adding MIM. The quarters of each
+dummy are joined by TopVia1 cuts and bridges over the slits, the dummies
+by Metal5 bridges, and each ring reaches the vss bus through one port at
+its top edge. The non-inverting
 array is mirrored, so that the nnon and ninv exits face each other.
 
 Above them runs a channel of horizontal Metal3 buses, one per net, and
@@ -42,30 +45,37 @@ otherwise leave p+ more than 20 um from a tie (LU.a).
 
 Checks
 ------
-The GDS of ``make layout`` was run through ``signoff run --only drc,lvs
--j 1`` on a configuration of kind analog in a scratch folder, whose
-schematic was the project's preamp_core, preamp_ota and bias with their
-cparasitic wire loads deleted:
+``signoff/preamp_core.toml`` judges the drawn core alone, against the
+project's preamp_core, preamp_ota and bias, and CI runs it whole:
 
 ==========================================  =========================
 Check                                       Result
 ==========================================  =========================
 DRC, kit KLayout deck, recommended rules    0 errors
-LVS, Magic extraction and netgen            164 devices and 9 ports
-                                            match
-MIM area (layer 36/0)                       172,769 um2
+LVS, Magic extraction and netgen            match
+Extraction                                  capacitance only
+core_gain (own row, 45 to 47 dB)            45.817, 45.725 and
+                                            45.643 dB at tt, ss_cold
+                                            and ff_hot
+Planted fault floating_feedback_unit        caught by LVS
+MIM area (layer 36/0)                       169,435 um2
 ==========================================  =========================
 
-Density and antenna rules were not run. The project has no configuration
-of the drawn core yet, because its LVS needs the wire loads out of
-``cells/preamp_core.spice`` and ``cells/preamp_ota.spice``, and those go
-only together with the channel's runs on the extracted core (the item
-drawn-core on ``signoff/pending``).
+The figures are from a whole ``signoff run signoff/preamp_core.toml -j 1``
+(SIGNOFF PASS, 3 min 15 s) in a scratch clone of the working tree that
+became the commit which added the configuration. ``benches/core_gain.sp``
+loads out with one 1 pF MIM in place of the modulator's sampler, and gives
+no figure when out sits more than 50 mV from vcm or an input chain's drop
+lies outside 10 to 150 mV. The same bench on the schematic read 46.011,
+45.906 and 45.851 dB. The planted fault leaves one fbk-side Cf unit
+without its TopMetal1 tab, so its top plate floats. Density and antenna
+rules were not run.
 
 Wiring loads
 ------------
-``signoff extract`` of the same scratch configuration gave these totals
-against the estimates that the schematic carries:
+``signoff extract`` of the core before its lag capacitor went from two
+units to one gave these totals against the estimates that the schematic
+carried until the channel took the extracted core:
 
 ==========  ===========  =================================  ==========
 Net         Total (fF)   Largest parts (fF)                 Estimate
@@ -83,55 +93,64 @@ configuration of that cell.
 Most of the input load lies inside the parts (the Cin arrays' straps and
 the pair's gate to tail), so it is no surprise; it adds about 0.5% to the
 input node's capacitance. out1 carries 16 times its estimate, which moves
-the OTA's second pole; preamp_loop on the extracted core still reads
-108.34 deg at ss_cold (table below).
+the OTA's second pole. The cells carry no wire loads any more.
 
-The core on the channel's benches
----------------------------------
-A scratch clone of 4690515, with preamp_core's layout key in
-``signoff/channel.toml`` and the cparasitic lines taken out of preamp_core
-and preamp_ota, ran ``signoff sim signoff/channel.toml BENCH --corner
-tt,ss_cold,ff_hot --samples 0`` on the extracted core (capacitance only):
+The netlist that the channel takes
+----------------------------------
+Magic extracts every finger as a device of its own, so its netlist of the
+core holds 382 PMOS and 51 NMOS instances of the PSP model against the
+schematic's 89 lines of MOS with their ng, besides 82 cap_cmim and 608
+capacitors of wiring. In a first cut the Cin rings' dummy quarters were
+left floating, and they added 384 nets and 1,776 capacitors. A preamp_thd
+run on that netlist took 73 to 79 minutes a corner against about 20 on the
+schematic, with up to eight runs sharing the 8 cores, and record and test
+on it would not fit a CI run in 90 minutes. Tying the rings to vss took
+35% off a power-up run at tt (33.0 against 50.7 CPU seconds, both on the
+merged netlist below, run side by side).
 
-==============================  ==========  ==========  ==========
-Figure                          tt          ss_cold     ff_hot
-==============================  ==========  ==========  ==========
-gain_db                         45.816      45.725      45.641
-f_high_khz                      44.63       36.30       55.71
-f_low_hz                        11.90       3.41        24.61
-nominal out - vcm               9.76 mV     10.54 mV    -4.23 mV
-vn_uvrms                        3.6534      3.0861      4.6124
-pm_deg                          111.73      108.34      116.39
-start_ms                        339.69      1109.06     115.16
-bias start_us (worst ramp)      1.00        1.22        1.01
-thd_db                          -66.35      -66.87      -80.00
-==============================  ==========  ==========  ==========
+``make extract`` therefore runs ``signoff extract -D merged= --to
+build/magic signoff/preamp_core.toml preamp_core``, which writes Magic's
+own netlist because the empty variable takes the configuration's
+``extracted`` key away, and then ``scripts/merge_fingers.tcl``. The script
+merges the fingers that share their nets, l and finger width into one
+instance with their w and ng and the sums of ad, as, pd and ps, and leaves
+out the eight edge dummies of the input pair, whose terminals all sit on
+tail. Every other line is copied as it stands, so every capacitor stays.
+The result holds 74 PMOS and 15 NMOS instances, exactly the sizes of the
+schematic's 89 MOS lines. Both configurations name it with the
+``extracted`` key, and the pex check of ``signoff/preamp_core.toml``
+accepts it only if it matches the schematic and holds at least half of
+Magic's capacitance.
 
-Every row holds but preamp_noise at ff_hot (4.61 uVrms against 4, lower
-than the schematic's 4.97) and the own row preamp_settling at ss_cold
-(1109 ms against 1000, ``doc/failures/settling_extracted.rst``). The gain
-falls by about 0.2 dB against the schematic, because the Cf array's plate
-coupling and wiring add about 17 fF to each side's 522 fF. Until the
-power-up is mended the channel keeps the core's schematic with its wire
-loads, and record, test, the mismatch samples of preamp_offset and the
-planted fault were not run on the extracted core.
+preamp_ac on the two netlists, in ``signoff sim`` runs of the same working
+tree (Magic's netlist, then the merged one):
 
-The extracted core is much dearer to simulate. Magic extracts every finger
-as a device of its own, so the core's netlist holds 382 PMOS and 51 NMOS
-instances of the PSP model (the schematic holds 89 lines of MOS with their
-ng), 82 cap_cmim (the 18 shorted Cf dummies among them) and 2328
-capacitors of wiring. The PSP model takes most of a channel run's time
-(``doc/ci_time.rst``), and a preamp_thd run on the extracted core took
-73 to 79 minutes a corner against about 20 on the schematic, with up to eight runs sharing the 8 cores. A CI run with record and test
-on it would not fit the 90-minute bound, so the switch also needs the
-fingers of each device merged in the netlist that the runs take (signoff's
-``extracted`` key accepts the project's own netlist if it matches the
-schematic and holds at least half of Magic's capacitance). The planted fault patches
-only ``cells/preamp_core.spice``, so once the layout is in the runs it must
-leave the same Cf units out of ``layout/preamp_core.tcl`` as well.
+==============================  =================  =================  =================
+Figure                          tt                 ss_cold            ff_hot
+==============================  =================  =================  =================
+gain_db                         45.815 / 45.815    45.724 / 45.724    45.641 / 45.642
+f_high_khz                      44.342 / 44.309    36.290 / 36.333    55.377 / 55.470
+f_low_hz                        12.353 / 12.428    3.296 / 3.329      26.909 / 26.941
+out - vcm (mV)                  9.96 / 10.28       11.22 / 10.33      -3.93 / -4.48
+==============================  =================  =================  =================
+
+The merged netlist moves out by up to 0.9 mV and f_low by up to 1%, which
+we put down to the model's treatment of ng (a device of ng fingers is not
+evaluated as ng devices of one). Both are small against the rows' limits.
+On the first cut with floating dummies, preamp_powerup read 336.44 ms at tt
+on Magic's netlist and 246.78 ms on the merged one. The difference is not
+in the circuit. Between 0.31 and 0.36 s the run on Magic's netlist showed a
+sawtooth of up to 10 mV on out at the deck's 2 ms step limit, which set
+its last crossing of the 10 mV window, and the run on the merged netlist
+did not; inputs, out and their final levels agreed to 0.5 mV at every
+printed time.
 
 Traps
 -----
+- Magic writes every transistor with ``pre_layout=0``, which shortens the
+  gate overlap in the kit's PSP parameters and with it the pair's gate
+  tunnelling current. The inputs then settle closer to vbin and climb more
+  slowly at power-up (``doc/failures/settling_extracted.rst``).
 - The kit's cap_cmim generator clamps w and l to 30 um and only warns on
   stderr. The script passes ``lmax 75 wmax 75`` (MIM.g's 5,625 um2).
 - Magic refuses to place a generator cell on an identical copy, so a

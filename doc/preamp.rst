@@ -64,10 +64,16 @@ The upper 16 elements of the inverting chain (from ninv down) share an
 n-well on x. The lower eight, which connect to x, sit in a separate n-well,
 the lag well wl. wl reaches ls through twelve PMOS elements of
 0.2 um / 30 um in series with their gates on vpr, in an n-well of their own
-on ls, and reaches x through 10 pF of MIM (two Cin units). The chain stands
+on ls, and reaches x through 5 pF of MIM (one Cin unit). The chain stands
 in for the earlier six elements of 0.3 um / 30 um on 30 pF (about 2.6 GOhm
 at tt, pole at 2.0 Hz): three times the resistance on a third of the
-capacitance keeps the pole, and f_low moved from 13.46 to 13.48 Hz at tt.
+capacitance kept the pole, and f_low moved from 13.46 to 13.48 Hz at tt.
+The capacitor then went from two units to one, which puts the pole near
+4 Hz at tt, so that the power-up at ss_cold stays inside the own row's
+1000 ms on the extracted core (doc/failures/settling_extracted.rst). It
+changes no DC level, and the gain peaks 0.034 dB over its 1 kHz value at
+45 Hz at tt (0.023 dB at ff_hot), in ``signoff sim`` runs of preamp_ac on
+the merged extracted netlist.
 The lag elements' gate current to vpr flows through the chain and sets wl
 a few mV under ls, which moves out by the same few mV
 (doc/failures/lag_well_mim.rst).
@@ -191,10 +197,24 @@ runs to the supply during the step (1.200, 1.083 and 1.298 V at tt, ss_cold
 and ff_hot); after the step's end it falls to 0.261, 0.368 and 0.146 V and
 comes back on the high-pass corner and the lag.
 
-``make recovery`` on the cells with the wl leaker (scratch clone of
-25ebf29 with the leaker and the deck of 0c88904: trtol 1, step at 1 s,
-record to 2.5 s; schematic, no mismatch; 184 CPU seconds for the three
-corners):
+``make recovery`` on the extracted core with the 5 pF lag capacitor
+(merged netlist of ``make extract``, in a scratch clone of the working tree
+that became the commit which put the drawn core in the channel's runs; no
+mismatch; 210 CPU seconds for the three corners):
+
+==============================  ==========  ==========  ==========
+Figure                          tt          ss_cold     ff_hot
+==============================  ==========  ==========  ==========
+out before the step             0.61027 V   0.61040 V   0.59584 V
+back within 10 mV               44.14 ms    219.60 ms   26.27 ms
+back within 1 mV                93.19 ms    454.52 ms   36.31 ms
+==============================  ==========  ==========  ==========
+
+The deck's ``.op`` at reltol 1e-5 needed more than ngspice's 20,000 Newton
+iterations from the settled start at ss_cold on the extracted core, and the
+transient fallback stopped at a false point with vcm at 0.38 V, so the deck
+now allows 100,000. The schematic with the wl leaker and the 10 pF lag
+(scratch clone of 25ebf29 with the deck of 0c88904, 184 CPU seconds) read:
 
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss_cold     ff_hot
@@ -204,8 +224,9 @@ back within 10 mV               62.35 ms    365.06 ms   28.64 ms
 back within 1 mV                104.44 ms   559.13 ms   45.16 ms
 ==============================  ==========  ==========  ==========
 
-ss_cold is slowest because its high-pass corner (3.9 Hz) and lag pole
-(about 0.5 Hz) are lowest. The deck stopped at the step's edge at ss_cold
+ss_cold is slowest because its high-pass corner (3.3 Hz on the extracted
+core) and lag pole (about 1 Hz with 5 pF, 0.5 Hz with the earlier 10 pF)
+are lowest. The deck stopped at the step's edge at ss_cold
 until it set trtol 1, and with the leaker a step at 100 ms came before the
 slow nodes had settled at ss_cold, so the step now waits 1 s
 (doc/failures/recovery_stop.rst). With a 20 us step limit in place of
@@ -236,8 +257,8 @@ Layout budget
 -------------
 Rule MIM.gR of the kit's recommended rules fails a cell with more than
 174,800 um2 of MIM, dummies included. The MIM of preamp_core with
-preamp_ota, from the device sizes in the cells of commit 3fdc1a8 (the wl leaker added since is a MOS device and holds no MIM) and the
-dummies that the planned layout draws:
+preamp_ota, from the device sizes of the cells and the dummies that
+``layout/preamp_core.tcl`` draws:
 
 =========================================  ============  ===========
 Group                                      Units         MIM (um2)
@@ -246,17 +267,18 @@ Cin, both sides                            48 x 57.74    160,029
 Cf, both sides                             12 x 7.63     699
 Cf dummies (3 x 4 array in a 5 x 6 ring)   18 x 7.63     1,048
 Cin edge dummies (metal only)              none on MIM   0
-lag well capacitor                         2 x 57.74     6,668
+lag well capacitor                         1 x 57.74     3,334
 Cc (Miller)                                1 x 51.6      2,663
 Cres                                       1 x 40.8      1,665
-core total                                                172,772
+core total                                                169,438
 =========================================  ============  ===========
 
-The core total is 2,028 um2 under the rule; the drawn core's DRC decides.
+The core total is 5,362 um2 under the rule, and the drawn core measures
+169,435 um2 on layer 36/0 and passes DRC (``doc/layout.rst``).
 Before, the core held about 198,000 um2 (lag 30 pF, Cc 16 pF, Cres 10 pF on
 MIM). The modulator's cells hold 11,989 um2 more (integ1: Cs1 1,991,
 Ci1 3,982, OTA Cc 2,381 and CMFB 269; integ2: Cs2 331, Ci2 662, OTA Cc
-1,331 and CMFB 269; clockgen 774), so the whole channel holds 184,761 um2,
+1,331 and CMFB 269; clockgen 774), so the whole channel holds 181,424 um2,
 over the rule for a chip (the pending item mim-channel). Cin cannot shrink
 (its size sets the noise of the pair's gate current), and Cc, the lag, Cres
 and Cf hold their figures only as MIM (a MOS Cres leaks into out, see

@@ -84,12 +84,41 @@ proc preamp_cin {cell top bottom} {
             set m6gap 2.0
             if {$j == 0 && $i == $bottom_exit} {set m5gap [expr {$strap + 1.2}]}
             if {$j == 5 && $i == $top_exit} {set m6gap [expr {$strap + 3.28}]}
-            caps_quarters m5 [expr {$i * $pitch}] [expr {$j * $pitch}] $plate 0 $m5gap 2.0
-            caps_quarters m6 [expr {$i * $pitch}] [expr {$j * $pitch}] $plate 0.8 $m6gap 2.0
+            set x [expr {$i * $pitch}]
+            set y [expr {$j * $pitch}]
+            caps_quarters m5 $x $y $plate 0 $m5gap 2.0
+            caps_quarters m6 $x $y $plate 0.8 $m6gap 2.0
+
+            # Every dummy is tied to vss. Left floating, their pieces were most of the
+            # extracted core's nets, and a power-up run took 1.5 times as long.
+            set near [expr {$x + 0.25 * $plate}]
+            set far [expr {$x + 0.75 * $plate}]
+            set low [expr {$y + 0.25 * $plate}]
+            set high [expr {$y + 0.75 * $plate}]
+            foreach cx [list $near $far] {
+                foreach cy [list $low $high] {
+                    caps_box via5 [expr {$cx - 0.5}] [expr {$cy - 0.5}] [expr {$cx + 0.5}] [expr {$cy + 0.5}]
+                }
+                caps_box m6 [expr {$cx - 1}] [expr {$y + $half - 2}] [expr {$cx + 1}] [expr {$y + $half + 2}]
+            }
+            # the vertical slit is bridged on the layer that no exit strap runs through
+            set layer [expr {$m6gap > 2.0 ? "m5" : "m6"}]
+            set gap [expr {$layer eq "m5" ? $m5gap : $m6gap}]
+            foreach cy [list $low $high] {
+                caps_box $layer [expr {$x + $half - $gap / 2 - 1}] [expr {$cy - 1}] [expr {$x + $half + $gap / 2 + 1}] [expr {$cy + 1}]
+            }
+
+            # Metal5 bridges to the next dummy of the ring
+            if {($j == 0 || $j == 5) && $i < 7} {
+                caps_box m5 [expr {$x + $plate - 1}] [expr {$low - 1}] [expr {$x + $pitch + 1}] [expr {$low + 1}]
+            }
+            if {($i == 0 || $i == 7) && $j < 5} {
+                caps_box m5 [expr {$near - 1}] [expr {$y + $plate - 1}] [expr {$near + 1}] [expr {$y + $pitch + 1}]
+            }
         }
     }
 
-    # exit straps through the dummy slits
+    # exit straps through the dummy slits, and the ring's vss port
     set height [expr {6 * $pitch - 0.6}]
     set x [expr {$bottom_exit * $pitch + $half}]
     caps_box m5 [expr {$x - $strap / 2}] 0 [expr {$x + $strap / 2}] [expr {$pitch + 1}]
@@ -97,6 +126,8 @@ proc preamp_cin {cell top bottom} {
     set x [expr {$top_exit * $pitch + $half}]
     caps_box m6 [expr {$x - $strap / 2}] [expr {4 * $pitch + $half}] [expr {$x + $strap / 2}] $height
     caps_port $top m6 [expr {$x - $strap / 2}] [expr {$height - 5}] [expr {$x + $strap / 2}] $height
+    set x [expr {$pitch + 0.25 * $plate}]
+    caps_port vss m6 [expr {$x - 2}] [expr {$height - 4.8}] [expr {$x + 2}] [expr {$height - 0.8}]
 }
 
 # Cf of both sides in common centroid, ringed by MIM dummies on vss
@@ -222,18 +253,16 @@ proc preamp_cf {cell} {
     caps_port vss m5 [expr {$stub - 1.4}] [expr {$cy - 1}] $stub [expr {$cy + 1}]
 }
 
-# Lag capacitor: two 5 pF units side by side, wl over x
+# Lag capacitor: one 5 pF unit, wl over x
 proc preamp_lagcap {cell} {
     load $cell
     set unit [caps_unit 57.74]
     set plate 58.94
-    set pitch 59.54
     set half [expr {$plate / 2.0}]
-    caps_place $unit cwl1 0 0
-    caps_place $unit cwl2 $pitch 0
-    caps_box m5 0 0 [expr {$pitch + $plate}] $plate
-    caps_box m6 $half [expr {$half - 2}] [expr {$pitch + $half}] [expr {$half + 2}]
-    caps_port wl m6 [expr {$plate - 1}] [expr {$half - 2}] [expr {$pitch + 1}] [expr {$half + 2}]
+    caps_place $unit cwl 0 0
+    caps_box m5 0 0 $plate $plate
+    caps_box m6 [expr {$half - 2}] [expr {$half - 2}] [expr {$half + 2}] [expr {$half + 2}]
+    caps_port wl m6 [expr {$half - 2}] [expr {$half - 2}] [expr {$half + 2}] [expr {$half + 2}]
     caps_port x m5 0 [expr {$half - 2}] 0.6 [expr {$half + 2}]
 }
 
@@ -1023,8 +1052,8 @@ proc preamp_core {} {
     set network [rows::shift network [expr {[lindex $ota 2] + 10.0}] $floor]
     rows::shift cres [expr {[lindex $network 2] + 8.0}] $floor
 
-    # Cin exits
-    foreach {instance net} {cin_non nnon cin_inv ninv} {
+    # Cin exits and their dummy rings
+    foreach {instance net} {cin_non nnon cin_inv ninv cin_non vss cin_inv vss} {
         lassign [core::spot $instance $net] x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
         ota_paint m6 $x1 $y1 $x2 [expr {$roof + 6.5}]

@@ -24,14 +24,14 @@ crossings_channel_runs := $(foreach corner,$(CROSSINGS_CHANNEL_CORNERS),$(foreac
 .PHONY: crossings crossings-channel crossings-short-runs crossings-channel-runs
 
 # Each target starts from an empty folder, so its table holds only the runs it made.
-crossings: deps
+crossings: deps extract
 	rm -rf $(CROSSINGS_DIR)/short
 	$(MAKE) --no-print-directory -j$(CROSSINGS_JOBS) crossings-short-runs
 	@awk -v benches='$(CROSSINGS_BENCHES)' -v corners='$(CROSSINGS_CORNERS)' -v dir=$(CROSSINGS_DIR)/short \
 	  "$$CROSSINGS_TABLE" signoff/channel.limits.toml signoff/channel.toml | tee $(CROSSINGS_DIR)/short/summary.txt; \
 	  exit $${PIPESTATUS[0]}
 
-crossings-channel: deps rtl
+crossings-channel: deps rtl extract
 	rm -rf $(CROSSINGS_DIR)/channel
 	$(MAKE) --no-print-directory -j$(CROSSINGS_JOBS) crossings-channel-runs
 	@awk -v benches='$(CROSSINGS_CHANNEL_BENCHES)' -v corners='$(CROSSINGS_CHANNEL_CORNERS)' -v dir=$(CROSSINGS_DIR)/channel \

@@ -13,7 +13,7 @@ RECOVERY_JOBS ?= 3
 
 .PHONY: recovery
 
-recovery: deps
+recovery: deps extract
 	rm -rf $(RECOVERY_DIR)
 	@mkdir -p $(RECOVERY_DIR)
 	@TIMEFORMAT='cpu = %U s user, %S s system, wall %R s'; \

@@ -17,8 +17,9 @@ Status
 Not fixed. Each chain element still runs at 0.13 nA against 0.032 nA of
 gate current at ss_cold, a margin of 4, and f_low is 4.9 Hz. Any change
 that raises the element current at ss_cold also raises it at tt and ff_hot,
-where it sets f_low and the chain noise. The item stands on the pending
-list.
+where it sets f_low and the chain noise. It moves no row of the
+specification, so it stands as the open finding D2 in
+``doc/design_review.rst`` rather than on ``signoff/pending``.
 
 Attempts
 --------
@@ -74,5 +75,5 @@ and a sink in saturation (vpr above about 0.1 V) leaves the element under
 its gate current there. A mend needs vbin raised at ss_cold, which takes
 headroom from the pair's tail at 1.08 V, or an element current that tracks
 the gate current rather than the beta multiplier. Neither has been built,
-so the item stays on signoff/pending.
+so the finding stays open.
 

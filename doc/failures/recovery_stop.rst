@@ -71,3 +71,15 @@ by hand at ss_cold then read 365.06 / 559.13 ms (100 us step limit, 37 CPU
 seconds) and 372.98 / 594.33 ms (20 us, 120 CPU seconds), so the 100 us
 limit stays. The old figures of 383.41 / 958.54 ms at ss_cold measured
 part of that slow drift.
+
+Addendum: the extracted core
+----------------------------
+With the drawn core's merged netlist in the runs, ``make recovery`` gave no
+figures at ss_cold again: "out starts at 0.683805 V, the operating point is
+off". The deck's ``.op`` from the settled start failed its Newton run,
+gmin stepping and source stepping at the deck's reltol of 1e-5, and
+ngspice's transient fallback ended at a false point with vcm pulled to
+0.38 V. An ``.op`` of the same deck converged from the same start at reltol
+1e-4, and also at 1e-5 once itl1 went from 20,000 to 100,000, so the deck
+now sets ``itl1=100000``. ``make recovery`` then read 44.14 / 93.19 ms at
+tt, 219.60 / 454.52 ms at ss_cold and 26.27 / 36.31 ms at ff_hot.

@@ -76,7 +76,7 @@ of 40 to 70 mV. The inverting chain returns to the tap of a 22:1 rhigh
 divider from the level-shifted output, which multiplies the chain's
 resistance for the high-pass corner. The lower eight elements of the
 inverting chain sit in a lag well that follows the level-shifted output at
-DC and the divider tap above about 2 Hz, which holds the output offset under
+DC and the divider tap above about 4 Hz, which holds the output offset under
 mismatch inside the project's 35 mV row (``doc/preamp.rst``); a PMOS
 gate on vpr over the lag well draws out the well current that would
 otherwise lift it at ff_hot (``doc/failures/offset_ff_hot.rst``). Cin is 120 pF a side because the gate
@@ -112,20 +112,23 @@ make deps test       # measurement-script tests, then the logic build
 ```
 
 `.ci/run` is what CI runs: it installs the Debian packages that the scripts
-use, builds the logic from source, runs `make test`, runs `signoff run` on
-every configuration in `signoff/` and prints the pending list.
+use, builds the logic from source, runs `make test`, draws and extracts the
+core (`make layout extract`), runs `signoff run` on every configuration in
+`signoff/` and prints the pending list.
 
 | Target | What it does |
 |---|---|
 | `make rtl` | compiles `rtl/prodtest.sv` for d_cosim (Icarus) |
 | `make test` | tests of the measurement scripts on synthetic records |
-| `make record` | `signoff sim signoff/channel.toml record --corner tt` |
-| `make signoff` | `signoff run signoff/channel.toml`, every bench at every corner |
+| `make record` | `make extract`, then `signoff sim signoff/channel.toml record --corner tt` |
+| `make signoff` | `make extract`, then `signoff run signoff/channel.toml`, every bench at every corner |
 | `make pending` | prints what is not met or not built yet |
 | `make crossings` | each block's shortest bench at the crossing corners of `sweeps/crossings.toml`, outside CI |
 | `make crossings-channel` | the whole-channel test bench at chosen crossing corners, outside CI |
 | `make recovery` | the preamp's overload recovery after a 10 mV, 1 ms electrode step at tt, ss_cold and ff_hot, outside CI (`doc/preamp.rst`) |
-| `make layout` | draws preamp_core by `layout/preamp_core.tcl` into `build/layout/preamp_core.gds`, outside CI (`doc/layout.rst`) |
+| `make layout` | draws preamp_core by `layout/preamp_core.tcl` into `build/layout/preamp_core.gds` (`doc/layout.rst`) |
+| `make extract` | extracts the drawn core with `signoff extract` into `build/magic/` and merges the fingers of each transistor into `build/merged/preamp_core.spice`, the netlist that every channel run takes |
+| `make layout-png` | redraws `doc/preamp_core_layout.png` from the GDS |
 
 ## Repository
 
@@ -134,9 +137,9 @@ every configuration in `signoff/` and prints the pending list.
 | `cells/` | one subcircuit a file: preamp_core, preamp_ota, bias, ota, sampler, integ1, integ2, comparator, clockgen, testmux, modulator, channel |
 | `benches/` | ngspice decks, one per bench of `signoff/channel.toml` |
 | `rtl/` | prodtest, the production-test logic |
-| `scripts/` | Tcl measurements that the benches run after ngspice (tone_corr, density_err, thd_db, recovery), and the runners of the command benches (`channel_tran.tcl`, `preamp_start.tcl`, with their shared steps in `spice_lib.tcl`) |
+| `scripts/` | Tcl measurements that the benches run after ngspice (tone_corr, density_err, thd_db, recovery), and the runners of the command benches (`channel_tran.tcl`, `preamp_start.tcl`, with their shared steps in `spice_lib.tcl`), and the finger merge of the extracted core (`merge_fingers.tcl`) |
 | `tests/` | tests of the measurement scripts and of the runners (`tests/cases/` holds our own inputs and two stand-ins for ngspice) |
-| `signoff/` | the configuration, its locked limits and the pending list |
+| `signoff/` | the channel's configuration and its locked limits, the drawn core's configuration, and the pending list |
 | `sweeps/` | configurations outside CI (the crossing corners, the overload recovery, and the clockgen timing from which preamp_thd's bench phases are set) |
-| `layout/` | the Magic Tcl script of the drawn preamp core and the step that adds the resistor layers to its GDS |
+| `layout/` | the Magic Tcl script of the drawn preamp core, the step that adds the resistor layers to its GDS, and the plot of the GDS |
 | `doc/` | the design review table, design notes and one note per design failure |
