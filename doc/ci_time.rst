@@ -219,13 +219,15 @@ time, so the deck stays at gear.
 Latest whole run
 ----------------
 
-``.ci/run`` on a clean clone of commit 5a0012f (the same cells as 1b9d161,
-with the layout script added outside CI) with ``../shared`` beside it, on
-8 cores and an otherwise idle machine, took 66 minutes of wall clock
-(3966 s, 04:17 to 05:23), exit 0, and ended ``SIGNOFF OPEN`` with 17 of 25
-rows met, every figure equal to the run of 1b9d161, and the planted fault
-caught. ``signoff run signoff/channel.toml`` took 3955 s of it and ``make
-test`` under a minute. Each run is one ngspice thread, so its wall clock is
+``.ci/run`` on a clean clone of commit 204ee0a (the first with the drawn
+core in every channel run, on its merged extracted netlist) with
+``../shared`` beside it, on 8 cores and an otherwise idle machine, took
+73 minutes of wall clock (4365 s, 09:00 to 10:13), exit 0. ``make test``
+passed 112 of 112, ``make layout extract`` took about 15 s, ``signoff run
+signoff/channel.toml`` took 4326 s and ended ``SIGNOFF OPEN`` with 17 of
+25 rows met and the planted fault caught, and ``signoff run
+signoff/preamp_core.toml`` took 24 s and ended ``SIGNOFF PASS`` with its
+layout fault caught. Each run is one ngspice thread, so its wall clock is
 its CPU time; the times below are from the first and last file written in
 each run's folder.
 
@@ -236,71 +238,77 @@ each run's folder.
      - Runs
      - Minutes a run
      - Sum (min)
-     - From, to (min into the run)
+     - From, to (min into the CI run)
    * - test
      - 9 corner runs and 10 mismatch samples
-     - 14.6 to 17.6, all at the fast setting, none repeated
-     - 305.0
-     - 3.2, 65.5
+     - 16.4 to 18.1 at the fast setting; ss_cold at vtest 0 stopped at
+       5.9 us ("timestep too small") and ran again at the header's
+       setting, 27.7 in all
+     - 342.8
+     - 4.3, 71.7
    * - record
      - 3
-     - 33.0 to 35.4
-     - 103.0
-     - 0.3, 35.8
+     - 35.2 to 36.3, all at the fast setting
+     - 107.5
+     - 0.7, 37.0
    * - preamp_thd
      - 3
-     - 17.1 to 19.1 (bench phases, gear, 2.51 ms each)
-     - 54.4
-     - 0.0, 19.2
+     - 18.0 to 19.9 (bench phases, gear, 2.51 ms each)
+     - 56.9
+     - 0.3, 20.3
    * - preamp_ac
      - 3 corner runs and 20 mismatch samples at tt
-     - 0.1 to 0.3, with the settling transient
-     - 4.0
-     - 0.0, 53.7
+     - 0.1 to 0.4, with the settling transient
+     - 4.9
+     - 0.3, 58.5
    * - bias_startup
      - 9
-     - 0.1 to 1.2
-     - 3.6
-     - 1.9, 4.4
+     - 0.1 to 1.3
+     - 4.1
+     - 2.7, 5.3
    * - int1_loop
      - 3
-     - 0.8 to 1.0
-     - 2.7
-     - 0.3, 1.9
+     - 0.8 to 1.3
+     - 3.3
+     - 0.7, 2.7
    * - preamp_powerup
      - 3
-     - 0.2 to 0.7
-     - 1.4
-     - 51.2, 52.5
+     - 0.3 to 0.7
+     - 1.5
+     - 54.5, 56.1
    * - int2_loop, preamp_loop, preamp_noise
      - 3 each
-     - under 0.3
-     - 1.8
-     - 0.0, 2.1
+     - under 0.4
+     - 1.9
+     - 0.3, 2.8
    * - planted fault (preamp_ac at three corners)
      - 3
-     - under 0.4
-     - 0.4
-     - 65.5, 65.9
+     - under 0.5
+     - 1.0
+     - 71.9, 72.4
 
-The runs add up to 476 CPU minutes, so 8 cores cannot finish in less than
-60. The critical path is the test bench. Its 19 runs go out in waves beside
-record and preamp_thd, and the last four started about 50 minutes into the
-run and ended at 64 to 66, with four cores idle over that time. The
-planted fault runs after every bench, which adds half a minute. The same
-cells in the run of 1b9d161 took 79 minutes and 558 CPU minutes, every run
-about a sixth longer, on the same machine; we did not find what else ran
-then. Moving preamp_thd onto bench phases took its three runs from 152 to
-about 60 CPU minutes.
+The runs add up to 523 CPU minutes, so 8 cores cannot finish in less than
+66. The critical path is the test bench again. Its 19 runs go out in waves
+beside record and preamp_thd, the last of them started about 54 minutes in
+and ended at 71 to 72, and the one repeat at ss_cold added 10 minutes to
+its slot. The schematic run of 5a0012f (476 CPU minutes, 66 minutes) had
+test runs of 14.6 to 17.6 minutes, record runs of 33.0 to 35.4 and
+preamp_thd runs of 17.1 to 19.1, against 16.4 to 18.1, 35.2 to 36.3 and
+18.0 to 19.9 here. Before the Cin dummies were tied to vss, the merged
+netlist carried 384 floating nets, and a test run on it took 23 minutes
+on a lightly loaded machine against 19 for the schematic's deck run beside
+it; a whole run on that netlist was estimated at about 85 minutes and was
+not made.
 
-The runs before: 1b9d161 took 79 minutes (558 CPU minutes, the same cells), 4f43c3d 95 minutes (694 CPU minutes, preamp_thd with
-clockgen at gear), 7a6f478 83 minutes (593 CPU minutes, preamp_thd at
-trapezoidal), 9b586e3 90 minutes, f4f5e32 85 minutes, and e883b97 at the
-tight setting throughout 113 minutes. The landing of d3d62bc passed CI in
-4251 s.
+The runs before: 5a0012f took 66 minutes (476 CPU minutes, schematic
+cells), 1b9d161 79 minutes (558 CPU minutes, the same cells), 4f43c3d 95
+minutes (694 CPU minutes, preamp_thd with clockgen at gear), 7a6f478 83
+minutes (593 CPU minutes, preamp_thd at trapezoidal), 9b586e3 90 minutes,
+f4f5e32 85 minutes, and e883b97 at the tight setting throughout 113
+minutes. The landing of d3d62bc passed CI in 4251 s.
 
 A whole run is inside the 90-minute bound but over the 30 minutes that CI
 aims at, and ci-time stays on ``signoff/pending``. The test runs set most of
-it: at 15 to 18 minutes each, the 19 of them alone need 38 minutes of 8
+it: at 16 to 18 minutes each, the 19 of them alone need 43 minutes of 8
 cores, and no setting that we tried makes a channel run cheaper without
 stopping it (see above).

@@ -223,9 +223,11 @@ finding stands on ``signoff/pending``.
        ``xtrtol 7`` (about half the time points) and repeat at the tight
        setting only after a stop (``scripts/channel_tran.tcl``), and the
        THD record is half as long and runs on bench phases (R21). The
-       whole CI run of 5a0012f took 66 minutes, inside the 90-minute
-       bound but over the 30-minute aim, and no cheaper setting that we
-       tried runs without stops (``doc/ci_time.rst``).
+       whole CI run of 204ee0a, the first with the extracted core in every
+       channel run, took 73 minutes (5a0012f on the schematic, 66),
+       inside the 90-minute bound but over the 30-minute aim, and no
+       cheaper setting that we tried runs without stops
+       (``doc/ci_time.rst``).
      - CI's recorded wall time in ``doc/ci_time.rst``; listed on
        ``signoff/pending``.
    * - R19

@@ -54,16 +54,16 @@ Check                                       Result
 DRC, kit KLayout deck, recommended rules    0 errors
 LVS, Magic extraction and netgen            match
 Extraction                                  capacitance only
-core_gain (own row, 45 to 47 dB)            45.817, 45.725 and
-                                            45.643 dB at tt, ss_cold
+core_gain (own row, 45 to 47 dB)            45.815, 45.724 and
+                                            45.642 dB at tt, ss_cold
                                             and ff_hot
 Planted fault floating_feedback_unit        caught by LVS
 MIM area (layer 36/0)                       169,435 um2
 ==========================================  =========================
 
-The figures are from a whole ``signoff run signoff/preamp_core.toml -j 1``
-(SIGNOFF PASS, 3 min 15 s) in a scratch clone of the working tree that
-became the commit which added the configuration. ``benches/core_gain.sp``
+The figures are from the whole CI run of 204ee0a, where ``signoff run
+signoff/preamp_core.toml`` ended SIGNOFF PASS in 24 s; the channel's rows
+on the extracted core from that run are in the README. ``benches/core_gain.sp``
 loads out with one 1 pF MIM in place of the modulator's sampler, and gives
 no figure when out sits more than 50 mV from vcm or an input chain's drop
 lies outside 10 to 150 mV. The same bench on the schematic read 46.011,
@@ -99,7 +99,7 @@ The netlist that the channel takes
 ----------------------------------
 Magic extracts every finger as a device of its own, so its netlist of the
 core holds 382 PMOS and 51 NMOS instances of the PSP model against the
-schematic's 89 lines of MOS with their ng, besides 82 cap_cmim and 608
+schematic's 89 lines of MOS with their ng, besides 81 cap_cmim and 608
 capacitors of wiring. In a first cut the Cin rings' dummy quarters were
 left floating, and they added 384 nets and 1,776 capacitors. A preamp_thd
 run on that netlist took 73 to 79 minutes a corner against about 20 on the
@@ -162,6 +162,6 @@ Traps
 Known limits
 ------------
 The upper row is mostly empty above the bias and network cells, so the
-core is larger than it needs to be, and the x and wl buses run about
-700 um from the lag capacitor to the network. The script is long, because
+core is larger than it needs to be, and the x and wl buses run
+more than 600 um from the lag capacitor to the network. The script is long, because
 it holds the four parts' procs as they passed on their own.

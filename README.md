@@ -25,44 +25,59 @@ hand-written SPICE subcircuit on the kit's devices.
 ## Results
 
 All figures below come from one whole CI run (`.ci/run` on a clean clone of
-commit 5a0012f, with `../shared` beside it; the run of 1b9d161 gave the same
-figures), and every one of them is judged
-on the schematic with junction areas and estimated wire loads. Nothing is
-drawn or extracted yet. The run ended `SIGNOFF OPEN`: everything that failed
-is on `signoff/pending`, and the channel is not signed off. preamp_settling
-and preamp_offset are rows of the project's own.
+commit 204ee0a, with `../shared` beside it). preamp_core, with preamp_ota
+and bias, is drawn by `layout/preamp_core.tcl` (1035.38 um x 507.15 um,
+525,093 um2, 169,435 um2 of MIM) and every channel run takes its extracted
+netlist, capacitance only, with the fingers of each transistor merged
+(`make extract`, `doc/layout.rst`). The modulator's cells (sampler, testmux,
+ota, comparator, clockgen) are not drawn and run as schematics with
+junction areas and estimated wire loads. signoff therefore reports each
+channel row as "met on the schematic", and its notes name the cells that
+ran from their SPICE netlist. In the table, "extracted core" means that the
+preamp core in that bench was the extracted one. The run ended
+`SIGNOFF OPEN`: everything that failed is on `signoff/pending`, and the
+channel is not signed off. preamp_settling and preamp_offset are rows of
+the project's own. `signoff run signoff/preamp_core.toml` in the same run
+ended `SIGNOFF PASS` (DRC with the recommended rules, LVS, extraction, the
+own row core_gain at 45.82, 45.72 and 45.64 dB, and the layout fault).
+
+![preamp_core layout](doc/preamp_core_layout.png)
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| preamp_gain (dB) | 45 to 47 | 46.01 | 45.91 | 45.85 | schematic | met |
-| preamp_bandwidth (kHz) | at least 8 | 44.2 | 35.9 | 55.2 | schematic | met |
-| preamp_highpass (Hz) | at most 100 | 13.4 | 3.9 | 29.1 | schematic | met |
-| preamp_noise (uVrms) | at most 4 | 3.80 | 3.12 | 4.97 | schematic | missed at ff_hot |
-| preamp_thd (dB) | at most -60 | -67.2 | -70.4 | -75.0 | schematic | met |
-| preamp_phase_margin (deg) | at least 55 | 111.7 | 108.4 | 116.3 | schematic | met |
-| channel_power (uW) | at most 220, tt | 157.3 | | | schematic | met |
-| record_typical (tone_corr) | at least 0.9, tt | 0.9998 | | | schematic | met |
-| record_corners (tone_corr) | at least 0.9 | 0.9998 | 0.9994 | 0.9998 | schematic | met |
-| int1_loop_margin (deg) | at least 60 | 84.6 | 87.6 | 82.1 | schematic | met |
-| int1_cm_loop_margin (deg) | at least 45 | 114.5 | 100.6 | 114.3 | schematic | met |
-| int2_loop_margin (deg) | at least 60 | 83.0 | 86.2 | 81.1 | schematic | met |
-| int2_cm_loop_margin (deg) | at least 45 | 114.6 | 101.8 | 114.9 | schematic | met |
-| bias_startup (us, worst of ramp_us 0, 1, 1000) | at most 20 | 0.84 | 0.94 | 0.60 | schematic | met |
-| test_density (density_err, vtest -0.2, 0, 0.2) | at most 0.02 | 0 | 0 | 0 | schematic | met |
-| test_density_mismatch (5 samples, vtest -0.2, 0.2) | at most 0.02 | at most 0.0078 | | | schematic | met |
-| preamp_settling (ms, own row) | at most 1000 | 210 | 887 | 90 | schematic | met |
-| preamp_offset (mV, own row, 20 samples) | at most 35 | 23.0 | | | schematic | met |
+| preamp_gain (dB) | 45 to 47 | 45.82 | 45.72 | 45.64 | extracted core | met |
+| preamp_bandwidth (kHz) | at least 8 | 44.3 | 36.3 | 55.5 | extracted core | met |
+| preamp_highpass (Hz) | at most 100 | 12.4 | 3.3 | 26.9 | extracted core | met |
+| preamp_noise (uVrms) | at most 4 | 3.66 | 3.09 | 4.61 | extracted core | missed at ff_hot |
+| preamp_thd (dB) | at most -60 | -66.3 | -67.3 | -81.8 | extracted core | met |
+| preamp_phase_margin (deg) | at least 55 | 111.8 | 108.4 | 116.4 | extracted core | met |
+| channel_power (uW) | at most 220, tt | 157.4 | | | extracted core | met |
+| record_typical (tone_corr) | at least 0.9, tt | 0.9996 | | | extracted core | met |
+| record_corners (tone_corr) | at least 0.9 | 0.9996 | 0.9994 | 0.9998 | extracted core | met |
+| int1_loop_margin (deg) | at least 60 | 84.6 | 87.6 | 82.1 | schematic (modulator) | met |
+| int1_cm_loop_margin (deg) | at least 45 | 114.5 | 100.6 | 114.3 | schematic (modulator) | met |
+| int2_loop_margin (deg) | at least 60 | 83.0 | 86.2 | 81.1 | schematic (modulator) | met |
+| int2_cm_loop_margin (deg) | at least 45 | 114.6 | 101.8 | 114.9 | schematic (modulator) | met |
+| bias_startup (us, worst of ramp_us 0, 1, 1000) | at most 20 | 0.97 | 1.20 | 1.02 | extracted core | met |
+| test_density (density_err, vtest -0.2, 0, 0.2) | at most 0.02 | 0 | 0 | 0 | extracted core | met |
+| test_density_mismatch (5 samples, vtest -0.2, 0.2) | at most 0.02 | at most 0.0039 | | | extracted core | met |
+| preamp_settling (ms, own row) | at most 1000 | 245 | 862 | 107 | extracted core | met |
+| preamp_offset (mV, own row, 20 samples) | at most 35 | 18.4 | | | extracted core | met |
 | model_sndr, model_counts, logic and flow rows | | | | | | not built yet |
 
-The own row preamp_offset runs at tt. The same 20 samples run by hand at
-ss_cold and ff_hot read at most 23.9 and 27.2 mV (`doc/preamp.rst`). The
-planted fault (three of the six feedback capacitor units left out) was
-caught by preamp_gain. The whole run took 66 minutes on 8 cores, inside
+The own row preamp_offset runs at tt. The same 20 samples run by hand on
+the extracted core at ss_cold and ff_hot read at most 17.3 and 20.9 mV
+(`doc/design_review.rst`, R13). The planted circuit fault (three of the six
+feedback capacitor units left out of the schematic and the layout) was
+caught by preamp_gain, and the layout fault (one feedback unit's top plate
+left off its net) by LVS. The whole run took 73 minutes on 8 cores, inside
 the 90 minutes that a run must stay within but over the 30 minutes that CI
-aims at (`doc/ci_time.rst`). test and record run at a faster solver setting
-and repeat at the tight one after a "timestep too small" stop, which none
-of the 22 runs did in that run (`doc/failures/xspice_trtol.rst`). The
-crossings of the specification's ranges are in `doc/crossings.rst`.
+aims at (`doc/ci_time.rst`). test and record run at a faster solver
+setting and repeat at the tight one after a "timestep too small" stop,
+which one of the 22 runs did in that run (test at ss_cold, vtest 0;
+`doc/failures/xspice_trtol.rst`). The crossings of the specification's
+ranges are in `doc/crossings.rst`; they were run on the schematic cells
+before the core was drawn.
 
 ## Design notes
 
@@ -72,7 +87,7 @@ thousand times what a diode-connected pseudo-resistor stack carries. Each
 input is therefore biased through a chain of 24 PMOS elements whose gates sit
 on a bias (vpr) made by a replica in the bias cell, so every element conducts
 a few tenths of a nA at each corner and carries the gate current with a drop
-of 40 to 70 mV. The inverting chain returns to the tap of a 22:1 rhigh
+of 35 to 62 mV on the extracted core. The inverting chain returns to the tap of a 22:1 rhigh
 divider from the level-shifted output, which multiplies the chain's
 resistance for the high-pass corner. The lower eight elements of the
 inverting chain sit in a lag well that follows the level-shifted output at
