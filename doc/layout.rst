@@ -73,8 +73,9 @@ rules were not run.
 
 Wiring loads
 ------------
-``signoff extract`` of the core before its lag capacitor went from two
-units to one gave these totals against the estimates that the schematic
+``signoff extract`` of the core as drawn at 4690515 (two lag units, Cin
+dummies floating), on a scratch configuration against the cells less their
+wire loads, gave these totals against the estimates that the schematic
 carried until the channel took the extracted core:
 
 ==========  ===========  =================================  ==========
@@ -106,7 +107,8 @@ run on that netlist took 73 to 79 minutes a corner against about 20 on the
 schematic, with up to eight runs sharing the 8 cores, and record and test
 on it would not fit a CI run in 90 minutes. Tying the rings to vss took
 35% off a power-up run at tt (33.0 against 50.7 CPU seconds, both on the
-merged netlist below, run side by side).
+merged netlist below, run side by side at tt from the power-up deck that
+``signoff sim`` wrote in a scratch clone of the working tree of a38683d).
 
 ``make extract`` therefore runs ``signoff extract -D merged= --to
 build/magic signoff/preamp_core.toml preamp_core``, which writes Magic's

@@ -17,8 +17,8 @@ build/layout/preamp_core.gds: layout/preamp_core.tcl layout/finish_gds.py
 	test -f $@ || { echo "magic wrote no GDS, see build/layout/draw.log"; exit 1; }
 	$(PYTHON_EXE) layout/finish_gds.py $@
 
-# Magic writes every finger as its own transistor, which runs the long
-# transients 3.7 times slower, so the runs take the netlist with the fingers merged.
+# Magic writes every finger as its own transistor (433 PSP instances against the
+# schematic's 89), so the runs take the netlist with the fingers merged.
 # -D merged= empties the configuration's extracted key, so that signoff writes Magic's own.
 build/magic/preamp_core.spice: build/layout/preamp_core.gds $(CORE_CELLS) signoff/preamp_core.toml
 	rm -f $@
