@@ -219,6 +219,22 @@ time, so the deck stays at gear.
 Latest whole run
 ----------------
 
+``.ci/run`` on a clean clone of 9d43966 (the cells, layout and benches of
+204ee0a, docs after it) with ``../shared`` beside it, on 8 cores, took
+73.8 minutes (4425 s, 10:21 to 11:35),
+exit 0. make test passed 112 of 112; ``signoff run signoff/channel.toml``
+took 4383 s and ended SIGNOFF OPEN with 17 of 25 rows met and the planted
+fault caught; ``signoff run signoff/preamp_core.toml`` took 24 s and ended
+SIGNOFF PASS. The runs add up to 536 CPU minutes: test 356.9 (16.4 to 18.x
+at the fast setting, ss_cold at vtest 0 again repeated at the tight one,
+29.2 in all, last run ended 72.8 minutes in), record 109.6 (35.8 to 37.4),
+preamp_thd 55.3 (17.6 to 19.3), preamp_ac with its 20 samples 4.5,
+bias_startup 3.7, int1_loop 2.8, preamp_powerup 1.7, the rest under 1 each.
+The critical path is again the last wave of test runs.
+
+Run of 204ee0a
+--------------
+
 ``.ci/run`` on a clean clone of commit 204ee0a (the first with the drawn
 core in every channel run, on its merged extracted netlist) with
 ``../shared`` beside it, on 8 cores and an otherwise idle machine, took
