@@ -302,6 +302,32 @@ proc measure::remove_drift {values periods order degree} {
     return $result
 }
 
+# Serial word of the test logic
+# The logic moves sdo and frame on the rising clock edge, so both are read on
+# the falling edge, half a clock later. The record holds clk, sdo and frame.
+proc measure::serial_count {path half width} {
+    lassign [read_wrdata $path 3] time clk sdo frame
+    set edges [crossings $time $clk $half fall]
+    set framed [to_bits [sample $time $frame $edges] $half]
+    set data [to_bits [sample $time $sdo $edges] $half]
+    set first [lsearch $framed 1]
+    if {$first < 0} {
+        fail "frame never rose"
+    }
+    set last [expr {$first + $width - 1}]
+    if {[lsearch [lrange $framed $first $last] 0] >= 0 || [llength $framed] <= $last + 1} {
+        fail "frame is not exactly $width clocks long"
+    }
+    if {[lindex $framed [expr {$last + 1}]] != 0} {
+        fail "frame is longer than $width clocks"
+    }
+    set count 0
+    foreach b [lrange $data $first $last] {
+        set count [expr {2 * $count + $b}]
+    }
+    return $count
+}
+
 # Command-line options
 # Every option named in defaults must be given or keep its default; an
 # unknown option or a non-numeric value is an error.

@@ -152,6 +152,33 @@ expect_failure density_missing_vtest density.tcl {serial_record 128 9 5} {} {SIG
 expect_failure density_missing_file density.tcl {list} {} [density_env 0.0] density_err
 expect_failure density_garbled density.tcl {garble test.txt "2.0e-9 0.0 2.0e-9 1.0 2.0e-9 x"} {} [density_env 0.0] density_err
 
+# Model agreement
+# The transistor count comes from the serial record and the model's from
+# model_count.txt; the difference must not depend on which is larger.
+proc model_count_file {text folder} {
+    set handle [open [file join $folder model_count.txt] w]
+    puts $handle $text
+    close $handle
+}
+proc count_case {transistor model folder} {
+    serial_record $transistor 9 5 $folder
+    model_count_file "model_count = $model" $folder
+}
+expect_figure count_diff_model_higher count_diff.tcl {count_case 127 130} {} [density_env 0.0] count_diff 3 3
+expect_figure count_diff_model_lower count_diff.tcl {count_case 130 127} {} [density_env 0.0] count_diff 3 3
+expect_figure count_diff_equal count_diff.tcl {count_case 192 192} {} [density_env 0.2] count_diff 0 0
+expect_figure count_diff_far count_diff.tcl {count_case 64 192} {} [density_env 0.2] count_diff 128 128
+expect_failure count_diff_missing_model count_diff.tcl {serial_record 128 9 5} {} [density_env 0.0] count_diff
+expect_failure count_diff_empty_model count_diff.tcl {count_case 128 ""} {} [density_env 0.0] count_diff
+expect_failure count_diff_garbled_model count_diff.tcl {count_case 128 12x} {} [density_env 0.0] count_diff
+expect_failure count_diff_model_over count_diff.tcl {count_case 128 300} {} [density_env 0.0] count_diff
+expect_failure count_diff_missing_record count_diff.tcl {model_count_file "model_count = 128"} {} [density_env 0.0] count_diff
+proc frameless_case {folder} {
+    serial_record 0 0 5 $folder
+    model_count_file "model_count = 128" $folder
+}
+expect_failure count_diff_no_frame count_diff.tcl frameless_case {} [density_env 0.0] count_diff
+
 # A record read on the wrong edge: data that changes on falling edges and
 # is stable at rising ones reads shifted by one bit on the falling edge,
 # so 192 (011000000) must not come back as 192.
