@@ -6,7 +6,7 @@ SIGNOFF := signoff
 
 .PHONY: all deps rtl test record signoff pending clean
 
-all: rtl
+all: rtl model
 
 # Debian packages that the scripts and benches use
 deps:
@@ -16,12 +16,13 @@ deps:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 include mk/rtl.mk
+include mk/model.mk
 include mk/crossings.mk
 include mk/recovery.mk
 include mk/layout.mk
 
 # Measurement scripts and logic
-test: deps rtl
+test: deps rtl model
 	tclsh tests/run.tcl
 
 # Recording at the typical corner

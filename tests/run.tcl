@@ -569,6 +569,234 @@ merge_failure merge_three_nets "X5 d2 g2 tail tail" "X5 d2 g2 tail"
 merge_failure merge_parameter_form "l=3u pre_layout=0" "l=3u pre_layout"
 merge_failure merge_no_subckt ".subckt pair" "* .subckt pair"
 
+# One-bit streams
+# A dithered stream has a known SNDR: with P(1) = (1 + x)/2 each bit is x
+# plus independent noise, so the noise is white with power 1 - <x^2> over the
+# 32768 bins up to fs/2. x is a tone of amplitude a at frequency f and, if
+# given, a second one of amplitude b at 3 kHz, which counts as distortion.
+set sndr_points 65536
+set sndr_streams [dict create]
+proc dithered_text {a f b seed codes} {
+    global sndr_points sndr_streams clock pi
+    set key [list $a $f $b $seed $codes]
+    if {[dict exists $sndr_streams $key]} {
+        return [dict get $sndr_streams $key]
+    }
+    expr {srand($seed)}
+    set lines {}
+    for {set n 0} {$n < $sndr_points} {incr n} {
+        set x [expr {$a * sin(2.0 * $pi * $f * $n / $clock) + $b * sin(2.0 * $pi * 3000.0 * $n / $clock)}]
+        set one [expr {rand() < (1.0 + $x) / 2.0}]
+        if {$codes eq "01"} {
+            lappend lines $one
+        } else {
+            lappend lines [expr {$one ? "+1" : "-1"}]
+        }
+    }
+    set text "[join $lines \n]\n"
+    dict set sndr_streams $key $text
+    return $text
+}
+proc dithered_record {a f b codes drop lead folder} {
+    set text [dithered_text $a $f $b 7 $codes]
+    if {$drop} {
+        set text [string range $text [expr {2 * $drop}] end]
+    }
+    set text "[string repeat 1\n $lead]$text"
+    set handle [open [file join $folder bits.txt] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+proc dithered_sndr {a b bins} {
+    global sndr_points
+    set noise [expr {(1.0 - $a * $a / 2.0 - $b * $b / 2.0) * $bins / ($sndr_points / 2.0) + $b * $b / 2.0}]
+    return [expr {10.0 * log10($a * $a / 2.0 / $noise)}]
+}
+proc expect_near {name file_maker arguments figure_name value tolerance} {
+    expect_figure $name sndr.tcl $file_maker $arguments {} $figure_name \
+        [expr {$value - $tolerance}] [expr {$value + $tolerance}]
+}
+
+# The default band holds bins 5 to 256 (DC lobe out, up to 4 kHz), the wide
+# one 5 to 4096. Over seeds the figure of such a stream scatters by 0.4 dB
+# (one sigma) with 252 bins, by 0.17 dB with 4092 and by 0.6 dB with 156, and
+# its tone level by 0.13 dB. The tolerances are 2.5 sigma or more and under
+# a factor of 2 in noise power (3 dB).
+set wide {-high_hz 64000}
+set plain {dithered_record 0.5 1000 0.0 01 0 0}
+expect_near sndr_dithered_band $plain {} sndr_db [dithered_sndr 0.5 0.0 252] 1.0
+expect_near sndr_dithered_wide $plain $wide sndr_db [dithered_sndr 0.5 0.0 4092] 0.5
+expect_near sndr_dithered_level $plain $wide tone_dbfs -6.02 0.4
+expect_near sndr_plus_minus_codes {dithered_record 0.5 1000 0.0 pm 0 0} $wide sndr_db [dithered_sndr 0.5 0.0 4092] 0.5
+expect_near sndr_other_tone {dithered_record 0.7 2000 0.0 01 0 0} {-frequency_hz 2000 -high_hz 64000} sndr_db [dithered_sndr 0.7 0.0 4092] 0.5
+expect_near sndr_second_tone_in_band {dithered_record 0.5 1000 0.25 01 0 0} {} sndr_db [dithered_sndr 0.5 0.25 252] 0.8
+expect_near sndr_second_tone_cut {dithered_record 0.5 1000 0.25 01 0 0} {-high_hz 2500} sndr_db [dithered_sndr 0.5 0.0 156] 1.5
+expect_near sndr_low_edge $plain {-low_hz 100 -high_hz 64000} sndr_db [dithered_sndr 0.5 0.0 4090] 0.5
+
+# A longer record is cut to its last 65536 bits.
+expect_near sndr_longer_record {dithered_record 0.5 1000 0.0 01 0 1000} $wide sndr_db [dithered_sndr 0.5 0.0 4092] 0.5
+
+# The ideal loop of generate::modulator at -6 dBFS, 1 kHz: its shaped noise
+# must not leak into the band through the window.
+proc ideal_record {folder} {
+    global sndr_points clock pi
+    set inputs {}
+    for {set n 0} {$n < $sndr_points} {incr n} {
+        lappend inputs [expr {0.5 * sin(2.0 * $pi * 1000.0 * $n / $clock)}]
+    }
+    set handle [open [file join $folder bits.txt] w]
+    puts $handle [join [generate::modulator $inputs] \n]
+    close $handle
+}
+expect_figure sndr_ideal_modulator sndr.tcl ideal_record {} {} sndr_db 78.0 95.0
+
+proc mixed_codes {folder} {
+    set handle [open [file join $folder bits.txt] w]
+    puts $handle [join [lrepeat 40000 1 0] \n]
+    puts $handle -1
+    close $handle
+}
+proc garbled_bits {line folder} {
+    dithered_record 0.5 1000 0.0 01 0 0 $folder
+    set handle [open [file join $folder bits.txt] a]
+    puts $handle $line
+    close $handle
+}
+expect_failure sndr_wrong_frequency sndr.tcl $plain {-frequency_hz 1500} {} sndr_db
+expect_failure sndr_tone_out_of_band sndr.tcl $plain {-frequency_hz 5000} {} sndr_db
+expect_failure sndr_short_record sndr.tcl {dithered_record 0.5 1000 0.0 01 1 0} {} {} sndr_db
+expect_failure sndr_missing_file sndr.tcl {list} {} {} sndr_db
+expect_failure sndr_garbled_code sndr.tcl {garbled_bits 2} {} {} sndr_db
+expect_failure sndr_garbled_text sndr.tcl {garbled_bits "1 0"} {} {} sndr_db
+expect_failure sndr_blank_line sndr.tcl {garbled_bits "\n1"} {} {} sndr_db
+expect_failure sndr_mixed_codes sndr.tcl mixed_codes {} {} sndr_db
+expect_failure sndr_bad_points sndr.tcl $plain {-points 60000} {} sndr_db
+expect_failure sndr_bad_option sndr.tcl $plain {-high_hz four} {} sndr_db
+
+# Channel model
+# tests/cases/model_typical.txt holds one set of plusargs; given ones go
+# first, because $value$plusargs takes the first match.
+set model_vvp [file join $root build model model_tb]
+set model_typical {}
+set handle [open [file join $root tests cases model_typical.txt] r]
+foreach line [split [read $handle] \n] {
+    if {[string trim $line] ne ""} {
+        lappend model_typical [string trim $line]
+    }
+}
+close $handle
+
+proc run_model {arguments {drop ""}} {
+    global model_vvp model_typical
+    set given {}
+    foreach argument [concat $arguments $model_typical] {
+        if {$drop ne "" && [string match "+$drop=*" $argument]} continue
+        lappend given $argument
+    }
+    set status 0
+    if {[catch {exec vvp -n $model_vvp {*}$given 2>@1} output]} {
+        set status 1
+    }
+    return [list $status $output]
+}
+
+proc model_count_case {name vtest low high} {
+    set out [file join [case_folder $name] count.txt]
+    lassign [run_model [list +mode=test +vtest=$vtest +out=$out]] status output
+    set value [figure $output model_count]
+    set written ""
+    if {[file readable $out]} {
+        set handle [open $out r]
+        set written [figure [read $handle] model_count]
+        close $handle
+    }
+    result $name [expr {$status == 0 && $value ne "" && $value == $written && $value >= $low && $value <= $high}] \
+        "status $status, model_count $value, file $written, expected $low to $high: $output"
+}
+model_count_case model_count_low -0.2 62 66
+model_count_case model_count_zero 0 126 130
+model_count_case model_count_high 0.2 190 194
+
+# Every parameter that a mode reads must be given.
+proc model_missing_case {name mode_arguments names} {
+    set folder [case_folder $name]
+    set wrong {}
+    foreach parameter $names {
+        lassign [run_model [concat $mode_arguments +out=[file join $folder out.txt]] $parameter] status output
+        if {$status == 0 || ![string match "*+$parameter*" $output]} {
+            lappend wrong $parameter
+        }
+    }
+    result $name [expr {[llength $wrong] == 0}] "ran or did not name: $wrong"
+}
+set modulator_names {cs1_pf ci1_pf ota1_a0_db ota1_gbw_mhz ota1_slew_vus ota1_tau_ns ota1_white_nv
+    ota1_flicker_v2 cs2_pf ci2_pf ota2_a0_db ota2_gbw_mhz ota2_slew_vus ota2_tau_ns cmp_offset_mv temp_c vref seed}
+set preamp_names {pre_gain_db pre_flow_hz pre_fhigh_khz pre_white_nv pre_flicker_v2}
+model_missing_case model_missing_test {+mode=test +vtest=0.2} [concat $modulator_names mode out vtest]
+model_missing_case model_missing_sndr {+mode=sndr +amplitude=0.2 +frequency_hz=1000 +clocks=100} \
+    [concat $modulator_names clocks amplitude frequency_hz]
+model_missing_case model_missing_channel {+mode=channel +amplitude=1e-3 +frequency_hz=1000 +clocks=100} $preamp_names
+
+proc model_garbled_case {name argument parameter} {
+    set folder [case_folder $name]
+    lassign [run_model [list $argument +mode=sndr +amplitude=0.2 +frequency_hz=1000 +clocks=100 +out=[file join $folder out.txt]]] status output
+    result $name [expr {$status != 0 && [string match "*+$parameter*" $output]}] "status $status: $output"
+}
+model_garbled_case model_garbled_number +ota1_a0_db=6o ota1_a0_db
+model_garbled_case model_garbled_exponent +ota1_flicker_v2=1e- ota1_flicker_v2
+model_garbled_case model_garbled_clocks +clocks=1e3 clocks
+model_garbled_case model_negative_capacitor +cs2_pf=-0.25 cs2_pf
+model_garbled_case model_unknown_mode +mode=record mode
+
+# Typical figures and repeatability
+# The same seed gives the same stream; at -6 dBFS the model reads 76 to 82 dB
+# and its first integrator swings about 0.27 V a side (0.55 V differential).
+proc model_stream {name arguments} {
+    set out [file join [case_folder $name] bits.txt]
+    lassign [run_model [concat $arguments [list +out=$out]]] status output
+    return [list $status $output $out]
+}
+set sndr_arguments {+mode=sndr +amplitude=0.2 +frequency_hz=1000 +clocks=65536}
+lassign [model_stream model_sndr_typical $sndr_arguments] status output first_stream
+set swing [figure $output integrator1_peak_v]
+result model_swing [expr {$swing ne "" && $swing > 0.45 && $swing < 0.65}] "integrator1_peak_v = $swing"
+if {$status == 0} {
+    lassign [run_script sndr.tcl [file dirname $first_stream] {} {}] status output
+    set value [figure $output sndr_db]
+    result model_sndr_typical [expr {$status == 0 && $value ne "" && $value >= 76.0 && $value <= 82.0}] "sndr_db = $value: $output"
+} else {
+    result model_sndr_typical 0 "model run failed: $output"
+}
+lassign [model_stream model_repeat [concat +clocks=2000 $sndr_arguments]] status output second_stream
+lassign [model_stream model_other_seed [concat +clocks=2000 +seed=2 $sndr_arguments]] status output third_stream
+proc head_text {path count} {
+    if {![file readable $path]} {
+        return ""
+    }
+    set handle [open $path r]
+    set lines [lrange [split [read $handle] \n] 0 [expr {$count - 1}]]
+    close $handle
+    return $lines
+}
+set reference [head_text $first_stream 2000]
+result model_same_seed [expr {[llength $reference] == 2000 && $reference eq [head_text $second_stream 2000]}] "streams differ"
+result model_other_seed [expr {[llength $reference] == 2000 && $reference ne [head_text $third_stream 2000]}] "streams equal"
+
+proc model_channel_case {} {
+    lassign [model_stream model_channel {+mode=channel +amplitude=1e-3 +frequency_hz=1000 +clocks=65536}] status output stream
+    if {$status != 0} {
+        result model_channel 0 "model run failed: $output"
+        return
+    }
+    lassign [run_script sndr.tcl [file dirname $stream] {-low_hz 100} {}] status output
+    set level [figure $output tone_dbfs]
+    set value [figure $output sndr_db]
+    # 40 nV/rtHz and 1e-12 V2/f from 100 Hz to 4 kHz are 3.15 uVrms, 47.0 dB under 1 mV peak.
+    result model_channel [expr {$status == 0 && $value ne "" && abs($value - 47.0) < 1.0 && abs($level + 6.24) < 0.1}] \
+        "tone_dbfs = $level, sndr_db = $value"
+}
+model_channel_case
+
 puts ""
 if {[llength $missed]} {
     puts "listed misses: [join $missed {, }]"
