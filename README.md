@@ -134,7 +134,8 @@ core (`make layout extract`), runs `signoff run` on every configuration in
 | Target | What it does |
 |---|---|
 | `make rtl` | compiles `rtl/prodtest.sv` for d_cosim (Icarus) |
-| `make test` | tests of the measurement scripts on synthetic records |
+| `make model` | compiles the real-number channel model with prodtest into `build/model/model_tb` (`doc/model.rst`) |
+| `make test` | tests of the measurement scripts on synthetic records, and of the channel model |
 | `make record` | `make extract`, then `signoff sim signoff/channel.toml record --corner tt` |
 | `make signoff` | `make extract`, then `signoff run signoff/channel.toml`, every bench at every corner |
 | `make pending` | prints what is not met or not built yet |
@@ -152,7 +153,8 @@ core (`make layout extract`), runs `signoff run` on every configuration in
 | `cells/` | one subcircuit a file: preamp_core, preamp_ota, bias, ota, sampler, integ1, integ2, comparator, clockgen, testmux, modulator, channel |
 | `benches/` | ngspice decks, one per bench of `signoff/channel.toml` |
 | `rtl/` | prodtest, the production-test logic |
-| `scripts/` | Tcl measurements that the benches run after ngspice (tone_corr, density_err, thd_db, recovery), and the runners of the command benches (`channel_tran.tcl`, `preamp_start.tcl`, with their shared steps in `spice_lib.tcl`), and the finger merge of the extracted core (`merge_fingers.tcl`) |
+| `model/` | the real-number SystemVerilog model of the preamp and modulator, and its testbench (`doc/model.rst`) |
+| `scripts/` | Tcl measurements that the benches run after ngspice (tone_corr, density_err, thd_db, recovery) or after the model (sndr_db), and the runners of the command benches (`channel_tran.tcl`, `preamp_start.tcl`, with their shared steps in `spice_lib.tcl`), and the finger merge of the extracted core (`merge_fingers.tcl`) |
 | `tests/` | tests of the measurement scripts and of the runners (`tests/cases/` holds our own inputs and two stand-ins for ngspice) |
 | `signoff/` | the channel's configuration and its locked limits, the drawn core's configuration, and the pending list |
 | `sweeps/` | configurations outside CI (the crossing corners, the overload recovery, and the clockgen timing from which preamp_thd's bench phases are set) |
