@@ -1,11 +1,6 @@
 // Testbench of the channel model: SNDR and channel bitstreams, and the production test
 `timescale 1ns / 1fs
 
-// mode sndr drives the modulator with a tone, mode channel drives the preamp
-// at the electrode, and both write `clocks` bits (one 0 or 1 a line, read at
-// the rising edge as the logic sees them) to +out after a lead-in of
-// LeadClocks. mode test runs prodtest around the modulator with vtest at its
-// input, decodes the serial word from sdo and frame and prints the count.
 module model_tb;
 
     import model_params::*;
@@ -118,7 +113,7 @@ module model_tb;
         join_none
     end
 
-    // Bitstream
+    // Bitstream, as the logic sees it at the rising edge
     always @(posedge clk) begin
         if (mode != Test && clock_count >= LeadClocks) begin
             $fdisplay(out_file, "%0d", bit_out);

@@ -1,13 +1,11 @@
 // Preamp from the electrode to out - vcm
 `timescale 1ns / 1fs
 
-// The preamp is a gain with one high-pass and one low-pass first-order
-// corner, stepped once a clock at the modulator's sampling instants. Each
-// corner is a bilinear section prewarped to its own frequency, and the
-// mid-band gain is scaled so that the discrete response at 1 kHz equals
-// pre_gain_db. The input-referred noise (white and 1/f) is added at the
-// electrode. On each falling clock edge the output is computed for the next
-// rising edge, where the first integrator samples it.
+// A gain with first-order high-pass and low-pass corners, stepped once a clock.
+// Each corner is a bilinear section prewarped to its own frequency, and the
+// gain is scaled so that the discrete response at 1 kHz equals pre_gain_db.
+// Each falling edge computes the output for the next rising edge, where the
+// first integrator samples it.
 module preamp_model (
     input  logic clk,
     input  real  electrode,
