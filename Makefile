@@ -17,6 +17,7 @@ deps:
 
 include mk/rtl.mk
 include mk/model.mk
+include mk/plots.mk
 include mk/crossings.mk
 include mk/recovery.mk
 include mk/layout.mk

@@ -328,6 +328,40 @@ proc measure::serial_count {path half width} {
     return $count
 }
 
+# Windowed power spectrum
+# Four-term Blackman-Harris window with sidelobes under -92 dB, so the shaped
+# noise above a band cannot leak into it. The mean is removed first. Returns
+# the power of bins 0 to n/2 and the window's summed square.
+proc measure::windowed_power {values} {
+    set points [llength $values]
+    set pi [expr {acos(-1.0)}]
+    set mean 0.0
+    foreach v $values {
+        set mean [expr {$mean + $v}]
+    }
+    set mean [expr {$mean / $points}]
+    set data {}
+    set window_power 0.0
+    set n 0
+    foreach v $values {
+        set x [expr {2.0 * $pi * $n / $points}]
+        set w [expr {0.35875 - 0.48829 * cos($x) + 0.14128 * cos(2.0 * $x) - 0.01168 * cos(3.0 * $x)}]
+        set window_power [expr {$window_power + $w * $w}]
+        lappend data [list [expr {($v - $mean) * $w}] 0.0]
+        incr n
+    }
+    set power {}
+    set half [expr {$points / 2}]
+    set bin 0
+    foreach pair [math::fourier::dft $data] {
+        if {$bin > $half} break
+        lassign $pair re im
+        lappend power [expr {$re * $re + $im * $im}]
+        incr bin
+    }
+    return [list $power $window_power]
+}
+
 # Command-line options
 # Every option named in defaults must be given or keep its default; an
 # unknown option or a non-numeric value is an error.

@@ -46,17 +46,27 @@ proc take {output names run} {
     }
 }
 
-proc plain_run {name deck} {
+# One block run of a deck, with any lines that start it ahead of its circuit
+proc block_run {name deck {start ""}} {
     global folder header netlist
     lassign [spice::read_deck $deck] title circuit control
-    lassign [spice::run $folder $name "$title\n.include $header\n.include $netlist\n$circuit$control\n"] verdict output
+    lassign [spice::run $folder $name "$title\n.include $header\n.include $netlist\n$start$circuit$control\n"] verdict output
     if {$verdict eq "stopped"} {
         spice::fail "block run $name stopped at $output s ($name.log)"
     }
     if {$verdict ne "ok"} {
         spice::fail "block run $name failed: $output"
     }
+    if {[spice::fell_back $output]} {
+        spice::fail "an operating point of block run $name fell back to a transient one ($name.log)"
+    }
     return $output
+}
+
+# A held deck, every .op started from its own settled transient
+proc held_run {name deck} {
+    global folder header netlist
+    return [spice::read_text [spice::held_start $folder $header $netlist $deck $name]]
 }
 
 # Capacitors
@@ -109,18 +119,14 @@ if {$verdict ne "ok"} {
 take $output $probes capacitors
 
 # Block runs
-take [spice::loop_run $folder $header $netlist benches/model_ota1.sp model_ota1] {ota1_a0_db ota1_gbw_mhz ota1_white_nv ota1_flicker_v2} model_ota1
-take [spice::loop_run $folder $header $netlist benches/model_ota2.sp model_ota2] {ota2_a0_db ota2_gbw_mhz} model_ota2
-take [plain_run model_step benches/model_step.sp] {ota1_slew_vus ota1_tau_ns ota2_slew_vus ota2_tau_ns} model_step
-take [plain_run model_comparator benches/model_comparator.sp] {cmp_offset_mv} model_comparator
+take [held_run model_ota1 benches/model_ota1.sp] {ota1_a0_db ota1_gbw_mhz ota1_white_nv ota1_flicker_v2} model_ota1
+take [held_run model_ota2 benches/model_ota2.sp] {ota2_a0_db ota2_gbw_mhz} model_ota2
+take [block_run model_step benches/model_step.sp] {ota1_slew_vus ota1_tau_ns ota2_slew_vus ota2_tau_ns} model_step
+take [block_run model_comparator benches/model_comparator.sp] {cmp_offset_mv} model_comparator
 if {$option(-mode) eq "sndr"} {
     spice::settled_start $folder $header $netlist benches/model_preamp.sp nodeset "" ""
-    lassign [spice::read_deck benches/model_preamp.sp] title circuit control
-    lassign [spice::run $folder model_preamp "$title\n.include $header\n.include $netlist\n.include [file join $folder start.inc]\n$circuit$control\n"] verdict output
-    if {$verdict ne "ok"} {
-        spice::fail "block run model_preamp failed: $output"
-    }
-    take $output {pre_gain_db pre_flow_hz pre_fhigh_khz pre_white_nv pre_flicker_v2} model_preamp
+    set start ".include [file join $folder start.inc]\n"
+    take [block_run model_preamp benches/model_preamp.sp $start] {pre_gain_db pre_flow_hz pre_fhigh_khz pre_white_nv pre_flicker_v2} model_preamp
 }
 
 # Model runs
@@ -148,22 +154,29 @@ proc run_model {name arguments} {
     return $output
 }
 
-proc post {script arguments} {
+# A measurement script on the run's files; prefix goes before each figure name
+proc post {script arguments {prefix ""}} {
     if {[catch {exec tclsh [file join $spice::root scripts $script] {*}$arguments 2>@1} output]} {
         puts $output
         spice::fail "$script failed"
     }
-    puts $output
+    foreach line [split $output \n] {
+        if {[regexp {^([A-Za-z_]\w*) = (\S+)$} $line -> name value]} {
+            puts "$prefix$name = $value"
+        } else {
+            puts $line
+        }
+    }
 }
 
-# The bitstream holds a lead-in of 4096 clocks that the FFT leaves out.
+# The model writes 65536 clocks after a lead-in of its own.
 if {$option(-mode) eq "sndr"} {
-    run_model model_sndr {mode sndr amplitude 0.2 frequency_hz 1000 clocks 69632 out model_sndr.txt}
-    post sndr.tcl {-file model_sndr.txt -skip 4096 -name sndr_db}
-    run_model model_channel {mode channel amplitude 1e-3 frequency_hz 1000 clocks 69632 out model_channel.txt}
-    post sndr.tcl {-file model_channel.txt -skip 4096 -low_hz 100 -name channel_sndr_db}
+    run_model model_sndr {mode sndr amplitude 0.2 frequency_hz 1000 clocks 65536 out model_sndr.txt}
+    post sndr.tcl [list [file join $folder model_sndr.txt]]
+    run_model model_channel {mode channel amplitude 1e-3 frequency_hz 1000 clocks 65536 out model_channel.txt}
+    post sndr.tcl [list [file join $folder model_channel.txt] -low_hz 100] channel_
 } else {
     set parameter(vtest) [corner_number SIGNOFF_VTEST]
-    run_model model_test {mode test clocks 400 out model_count.txt}
+    run_model model_test {mode test out model_count.txt}
     post count_diff.tcl {}
 }

@@ -57,34 +57,10 @@ if {[llength $values] < $points} {
 set values [lrange $values end-[expr {$points - 1}] end]
 
 # Blackman-Harris window
-# Four terms, sidelobes under -92 dB, so the shaped noise above the band
-# cannot leak into it. The main lobe spans 4 bins either side of a tone.
+# The main lobe spans 4 bins either side of a tone.
 set lobe 4
-set pi [expr {acos(-1.0)}]
-set mean 0.0
-foreach v $values {
-    set mean [expr {$mean + $v}]
-}
-set mean [expr {$mean / $points}]
-set data {}
-set window_power 0.0
-set n 0
-foreach v $values {
-    set x [expr {2.0 * $pi * $n / $points}]
-    set w [expr {0.35875 - 0.48829 * cos($x) + 0.14128 * cos(2.0 * $x) - 0.01168 * cos(3.0 * $x)}]
-    set window_power [expr {$window_power + $w * $w}]
-    lappend data [list [expr {($v - $mean) * $w}] 0.0]
-    incr n
-}
-set power {}
+lassign [measure::windowed_power $values] power window_power
 set half [expr {$points / 2}]
-set bin 0
-foreach pair [math::fourier::dft $data] {
-    if {$bin > $half} break
-    lassign $pair re im
-    lappend power [expr {$re * $re + $im * $im}]
-    incr bin
-}
 
 # Band and tone
 # Bins under the window's main lobe around DC are never counted as noise.
