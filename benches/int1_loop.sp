@@ -190,62 +190,105 @@ repeat 5
   set sn070 = $&next
 end
 
-* Trim the common-mode holders by bisection until the held output common mode equals
-* the transient's at the end of p2. The output common mode moves by hundreds of mV for
-* 10 mV at cmfb, so holding cmfb at its sampled level alone can leave it far off.
-* Vectors live in one plot and each op starts another, so the bounds are strings.
-let bound = $sc050 - 0.05
-set low050 = $&bound
-let bound = $sc050 + 0.05
-set high050 = $&bound
-let bound = $sc060 - 0.05
-set low060 = $&bound
-let bound = $sc060 + 0.05
-set high060 = $&bound
-let bound = $sc070 - 0.05
-set low070 = $&bound
-let bound = $sc070 + 0.05
-set high070 = $&bound
-repeat 24
-  let middle = ($low050 + $high050)/2
-  set middle050 = $&middle
-  alter vhc050 dc = $middle050
-  let middle = ($low060 + $high060)/2
-  set middle060 = $&middle
-  alter vhc060 dc = $middle060
-  let middle = ($low070 + $high070)/2
-  set middle070 = $&middle
-  alter vhc070 dc = $middle070
+* Trim the common-mode holders until the held output common mode equals the
+* transient's at the end of p2. The output common mode moves by hundreds of mV for
+* 10 mV at cmfb and a railed output is hard for Newton to find, so the holders move
+* by secant steps of at most 2 mV: every .op then stays near the transient's levels
+* that scripts/loop_start.tcl gives it as nodesets. Vectors live in one plot and each
+* op starts another, so the iterates are strings, kept as offsets from the trimmed
+* level so that their six digits resolve a microvolt. An .op at reltol 1e-4 is
+* good to some 10 uV of output common mode, so a holder stops within 20 uV.
+set xa050 = 0
+set xa060 = 0
+set xa070 = 0
+op
+let error = (v(outp050) + v(outn050))/2 - $tcm050
+set ea050 = $&error
+set xb050 = 1e-3
+alter vhc050 dc = $sc050 + $xb050
+let error = (v(outp060) + v(outn060))/2 - $tcm060
+set ea060 = $&error
+set xb060 = 1e-3
+alter vhc060 dc = $sc060 + $xb060
+let error = (v(outp070) + v(outn070))/2 - $tcm070
+set ea070 = $&error
+set xb070 = 1e-3
+alter vhc070 dc = $sc070 + $xb070
+op
+let error = (v(outp050) + v(outn050))/2 - $tcm050
+set eb050 = $&error
+let error = (v(outp060) + v(outn060))/2 - $tcm060
+set eb060 = $&error
+let error = (v(outp070) + v(outn070))/2 - $tcm070
+set eb070 = $&error
+repeat 12
+  let step = 0
+  let change = ($eb050) - ($ea050)
+  if abs($eb050) > 2e-5 & abs(change) > 1e-12
+    let step = -($eb050)*(($xb050) - ($xa050))/change
+  end
+  if step > 2e-3
+    let step = 2e-3
+  end
+  if step < -2e-3
+    let step = -2e-3
+  end
+  set xa050 = $xb050
+  set ea050 = $eb050
+  let next = ($xb050) + step
+  set xb050 = $&next
+  alter vhc050 dc = $sc050 + $xb050
+  let step = 0
+  let change = ($eb060) - ($ea060)
+  if abs($eb060) > 2e-5 & abs(change) > 1e-12
+    let step = -($eb060)*(($xb060) - ($xa060))/change
+  end
+  if step > 2e-3
+    let step = 2e-3
+  end
+  if step < -2e-3
+    let step = -2e-3
+  end
+  set xa060 = $xb060
+  set ea060 = $eb060
+  let next = ($xb060) + step
+  set xb060 = $&next
+  alter vhc060 dc = $sc060 + $xb060
+  let step = 0
+  let change = ($eb070) - ($ea070)
+  if abs($eb070) > 2e-5 & abs(change) > 1e-12
+    let step = -($eb070)*(($xb070) - ($xa070))/change
+  end
+  if step > 2e-3
+    let step = 2e-3
+  end
+  if step < -2e-3
+    let step = -2e-3
+  end
+  set xa070 = $xb070
+  set ea070 = $eb070
+  let next = ($xb070) + step
+  set xb070 = $&next
+  alter vhc070 dc = $sc070 + $xb070
   op
   let error = (v(outp050) + v(outn050))/2 - $tcm050
-  if error > 0
-    set low050 = $middle050
-  else
-    set high050 = $middle050
-  end
+  set eb050 = $&error
   let error = (v(outp060) + v(outn060))/2 - $tcm060
-  if error > 0
-    set low060 = $middle060
-  else
-    set high060 = $middle060
-  end
+  set eb060 = $&error
   let error = (v(outp070) + v(outn070))/2 - $tcm070
-  if error > 0
-    set low070 = $middle070
-  else
-    set high070 = $middle070
-  end
+  set eb070 = $&error
 end
-let middle = ($low050 + $high050)/2
-set middle050 = $&middle
-alter vhc050 dc = $middle050
-let middle = ($low060 + $high060)/2
-set middle060 = $&middle
-alter vhc060 dc = $middle060
-let middle = ($low070 + $high070)/2
-set middle070 = $&middle
-alter vhc070 dc = $middle070
-op
+let trimmed = 1
+if abs($eb050) > 1e-4
+  let trimmed = 0
+end
+if abs($eb060) > 1e-4
+  let trimmed = 0
+end
+if abs($eb070) > 1e-4
+  let trimmed = 0
+end
+set trimmed = $&trimmed
 
 * output common mode of the held state
 let cmworst = 0
@@ -253,18 +296,22 @@ let cmerr050 = 1000*((v(outp050)+v(outn050))/2 - v(vcm))
 if abs(cmerr050) > abs(cmworst)
   let cmworst = cmerr050
 end
-echo "cm_err_sum050_mv = $&cmerr050"
 let cmerr060 = 1000*((v(outp060)+v(outn060))/2 - v(vcm))
 if abs(cmerr060) > abs(cmworst)
   let cmworst = cmerr060
 end
-echo "cm_err_sum060_mv = $&cmerr060"
 let cmerr070 = 1000*((v(outp070)+v(outn070))/2 - v(vcm))
 if abs(cmerr070) > abs(cmworst)
   let cmworst = cmerr070
 end
-echo "cm_err_sum070_mv = $&cmerr070"
-echo "cm_err_mv = $&cmworst"
+if $trimmed > 0
+  echo "cm_err_sum050_mv = $&cmerr050"
+  echo "cm_err_sum060_mv = $&cmerr060"
+  echo "cm_err_sum070_mv = $&cmerr070"
+  echo "cm_err_mv = $&cmworst"
+else
+  echo "no figures: the common-mode holders did not reach the transient's output common mode"
+end
 set cmworst = $&cmworst
 
 * output resistors, from a 1 uA dc current
@@ -477,6 +524,9 @@ if $fcdm070 < 0 | $fccm070 < 0
   let ok = 0
 end
 if abs($cmworst) > 20
+  let ok = 0
+end
+if $trimmed < 1
   let ok = 0
 end
 if ok > 0

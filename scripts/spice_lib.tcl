@@ -146,7 +146,7 @@ proc spice::run {folder name text} {
             sh $folder $ngspice $deck $log
     } message]
     if {![file readable $log]} {
-        return [list failed "no log: $message"]
+        return [list failed "$name.log was not written: $message"]
     }
     set output [read_text $log]
     if {[regexp -line {Timestep too small[^\n]*} $output stop]} {
@@ -334,4 +334,125 @@ proc spice::last_levels {path seconds} {
         }
     }
     return $levels
+}
+
+# A SPICE number with its scale suffix (1n, 10.7372u, 2meg) as a plain
+# double, or "" when it is not one
+proc spice::number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        return ""
+    }
+    set suffix [string tolower $suffix]
+    if {$suffix eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    foreach {name scale} $scales {
+        if {[string first $name $suffix] == 0} {
+            return [expr {$mantissa * $scale}]
+        }
+    }
+    return ""
+}
+
+# ngspice falls back to a transient operating point after gmin and source
+# stepping fail, and notes it in the log
+proc spice::fell_back {output} {
+    return [regexp {Transient op started} $output]
+}
+
+# Held start
+# A held deck runs a clocked transient, reads its floating nodes at one time
+# (meas tran ... at=TIME), holds them and takes .op, .ac or .noise there.
+# ngspice starts every .op from scratch and has no control command for a
+# nodeset, so the deck's circuit first runs its transient alone up to that
+# time, and every node's level there becomes a .nodeset of the whole deck.
+# Fails on a stop, an error or a transient operating point in either run.
+# Returns the path of the whole deck's log; its files are named after name.
+proc spice::held_start {folder header netlist deck {name deck}} {
+    variable tool
+    lassign [read_deck $deck] title circuit control
+
+    # the deck's first transient and its one reading time
+    if {![regexp -line {^\s*tran\s+(\S+)\s+(\S+)} $control -> step stop]} {
+        fail "$deck runs no transient in its control block"
+    }
+    set step [number $step]
+    set times {}
+    foreach {-> at} [regexp -all -inline -line {^\s*meas\s+tran\s+.*\mat=(\S+)} $control] {
+        if {[number $at] eq ""} {
+            fail "$deck reads its held levels at an unread time '$at'"
+        }
+        if {$at ni $times} {
+            lappend times $at
+        }
+    }
+    if {[llength $times] != 1} {
+        fail "$deck reads its held levels at [llength $times] times, not one"
+    }
+    set at [number [lindex $times 0]]
+    if {$step eq "" || $step <= 0 || $at <= 10 * $step} {
+        fail "$deck: transient step '$step' does not fit the reading time $at"
+    }
+
+    # Only the last ten steps are written. The largest step is given because
+    # ngspice would otherwise cap it at a fiftieth of that short span.
+    set settle ${name}_settle
+    set times [format "%.9g %.9g %.9g %.9g" $step $at [expr {$at - 10 * $step}] $step]
+    set text "$title\n.include $header\n.include $netlist\n$circuit"
+    append text ".control\ntran $times\nset filetype=ascii\nwrite $settle.raw\n.endc\n.end\n"
+    lassign [run $folder $settle $text] verdict output
+    if {$verdict eq "stopped"} {
+        fail "the transient of $deck stopped at $output s ($settle.log)"
+    }
+    if {$verdict ne "ok"} {
+        fail "the transient of $deck failed: $output"
+    }
+    if {[fell_back $output]} {
+        fail "an operating point fell back to a transient one in $settle.log"
+    }
+
+    set raw [file join $folder $settle.raw]
+    set start "* held levels of $deck at $at s\n"
+    set used 0
+    foreach {node value} [last_levels $raw $at] {
+        append start ".nodeset v($node)=$value\n"
+        incr used
+    }
+    file delete $raw
+    if {$used == 0} {
+        fail "no node of $settle.raw to start $deck from"
+    }
+    set include [file join $folder ${name}_nodeset.inc]
+    write_text $include $start
+    puts "$tool: $used nodesets from the transient of $deck at $at s"
+
+    set text "$title\n.include $header\n.include $netlist\n.include $include\n$circuit$control\n"
+    lassign [run $folder $name $text] verdict output
+    if {$verdict eq "stopped"} {
+        fail "$deck stopped at $output s ($name.log)"
+    }
+    if {$verdict ne "ok"} {
+        fail "$deck failed: $output"
+    }
+    if {[fell_back $output]} {
+        fail "an operating point fell back to a transient one in $name.log"
+    }
+    return [file join $folder $name.log]
+}
+
+# Figures that a log prints as "name = number", in order, as name value pairs.
+# A line of that form whose value is no number fails, so that a garbled figure
+# is never taken as a missing one.
+proc spice::read_figures {log} {
+    set figures {}
+    foreach line [split [read_text $log] \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} [string trim $line] -> name value]} {
+            if {![string is double -strict $value]} {
+                fail "[file tail $log] prints $name as '$value', not a number"
+            }
+            lappend figures $name $value
+        }
+    }
+    return $figures
 }

@@ -479,6 +479,54 @@ script_case start_ic_needs_from preamp_start.tcl ok [concat $start_args {-start 
 script_case start_bad_kind preamp_start.tcl ok [concat $start_args {-start op}] 1 {} {gain_db}
 script_case start_channel channel_tran.tcl ok [concat $start_args {-settle tests/cases/stub_deck.sp -from xdut. -to xdut.xpre.}] 0 {{start_lines 1} {ic_x 1} {gain_db 46.0}} {nodeset_x}
 
+# Held start of the loop decks
+# A stand-in for ngspice runs the deck's transient alone and then the whole
+# deck; the nodesets must be the levels at the deck's reading time, and a
+# transient operating point in either run, a stop, an error, a missing or
+# garbled log or raw file, or a log without figures must fail.
+set loop_args {-deck tests/cases/stub_loop_deck.sp -ngspice tests/cases/stub_loop_ngspice.sh}
+script_case loop_clean loop_start.tcl ok $loop_args 0 {{nodesets 2} {nodeset_cmfb 1} {pm_deg 81.5}} {}
+script_case loop_fallback loop_start.tcl fallback $loop_args 1 {} {pm_deg}
+script_case loop_settle_fallback loop_start.tcl settlefallback $loop_args 1 {} {pm_deg nodesets}
+script_case loop_settle_stop loop_start.tcl settlestop $loop_args 1 {} {pm_deg nodesets}
+script_case loop_short loop_start.tcl short $loop_args 1 {} {pm_deg nodesets}
+script_case loop_garbled_raw loop_start.tcl garbledraw $loop_args 1 {} {pm_deg nodesets}
+script_case loop_error loop_start.tcl error $loop_args 1 {} {pm_deg}
+script_case loop_no_log loop_start.tcl nolog $loop_args 1 {} {pm_deg}
+script_case loop_garbled_log loop_start.tcl garbled $loop_args 1 {} {pm_deg}
+script_case loop_no_figure loop_start.tcl none $loop_args 1 {} {pm_deg}
+script_case loop_missing_deck loop_start.tcl ok {-deck tests/cases/no_deck.sp -ngspice tests/cases/stub_loop_ngspice.sh} 1 {} {pm_deg}
+script_case loop_no_reading_time loop_start.tcl ok {-deck tests/cases/stub_deck.sp -ngspice tests/cases/stub_loop_ngspice.sh} 1 {} {pm_deg nodesets}
+proc loop_decks {} {
+    # the transient alone stops at the reading time, not at the deck's end,
+    # and writes only its last ten steps
+    set folder [file join $::scratch loop_clean]
+    set path [file join $folder deck_settle.sp]
+    set ok [file readable $path]
+    if {$ok} {
+        set handle [open $path r]; set text [read $handle]; close $handle
+        set ok [regexp -line {^tran 1e-09 9.5e-06 9.49e-06 1e-09$} $text]
+        set ok [expr {$ok && ![regexp -line {^\s*meas } $text]}]
+    }
+    result loop_settle_deck $ok "the transient alone in $path"
+}
+loop_decks
+
+# Two reading times leave the held levels undefined
+proc loop_two_times {} {
+    set folder [case_folder loop_two_times]
+    set handle [open [file join $::root tests cases stub_loop_deck.sp] r]
+    set text [read $handle]
+    close $handle
+    set text [string map {"v(x060.sump) at=9.5e-06" "v(x060.sump) at=9.6e-06"} $text]
+    set deck [file join $folder two_times.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    script_case loop_two_times loop_start.tcl ok [list -deck $deck -ngspice tests/cases/stub_loop_ngspice.sh] 1 {} {pm_deg nodesets}
+}
+loop_two_times
+
 # Finger merging
 # tests/cases/merge_fingers.spice holds four fingers of one PMOS, two of them
 # turned round, so the drain side of the merged X1 takes the source areas of
