@@ -47,8 +47,10 @@ finding stands on ``signoff/pending``.
        through bench-only 1 TOhm resistors for .op and .ac, and print the
        output common-mode error (cm_err_mv, fails above 20 mV). The record and
        test benches start them with .ic.
-     - ``int1_loop`` and ``int2_loop`` (cm_err_mv). The Tcl model benches and
-       their garbled-log test are pending with the model.
+     - ``int1_loop`` and ``int2_loop`` (cm_err_mv), run through
+       ``scripts/loop_start.tcl``, which starts each .op from the settled
+       transient and fails on a transient operating point; its stub tests in
+       ``tests/run.tcl`` cover a fallback, a garbled and a missing log.
    * - R4
      - OTA1's input common mode follows the signal (0.5 to 0.7 V at
        -6 dBFS), while a bench at 0.6 V alone would not show it.

@@ -527,6 +527,28 @@ proc loop_two_times {} {
 }
 loop_two_times
 
+# Another script calls the held start with its own run names, and each run
+# keeps its own files
+proc loop_caller {} {
+    global root
+    set folder [case_folder loop_caller]
+    foreach file {header.spice cells.spice} {
+        set handle [open [file join $folder $file] w]
+        puts $handle "* $file"
+        close $handle
+    }
+    lassign [run_script ../tests/cases/stub_held_caller.tcl $folder {} [list SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_NETLIST [file join $folder cells.spice] STUB_CASE ok]] status output
+    set ok [expr {$status == 0 && [figure $output ota1_pm_deg] eq "81.5" && [figure $output ota2_pm_deg] eq "81.5"}]
+    foreach file {ota1.log ota1_settle.log ota1_nodeset.inc ota2.log ota2_settle.log ota2_nodeset.inc} {
+        if {![file exists [file join $folder $file]]} {
+            set ok 0
+        }
+    }
+    result loop_caller $ok "status $status: $output"
+}
+loop_caller
+
 # Finger merging
 # tests/cases/merge_fingers.spice holds four fingers of one PMOS, two of them
 # turned round, so the drain side of the merged X1 takes the source areas of
