@@ -60,5 +60,8 @@ if {$verdict eq "stopped"} {
     spice::fail "the run at the fast setting failed: $output"
 }
 
+if {[spice::fell_back $output]} {
+    spice::fail "the operating point at the start fell back to a transient one"
+}
 spice::print_figures $output
 spice::run_post $option(-post)

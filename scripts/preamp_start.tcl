@@ -39,6 +39,9 @@ if {$verdict eq "stopped"} {
 if {$verdict ne "ok"} {
     spice::fail "the deck failed: $output"
 }
+if {[spice::fell_back $output]} {
+    spice::fail "an operating point of the deck fell back to a transient one (deck.log)"
+}
 puts "preamp_start: figures from deck.log"
 spice::print_figures $output
 spice::run_post $option(-post)

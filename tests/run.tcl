@@ -426,6 +426,7 @@ runner_case runner_error error $runner_args 1 {} {fast_figure tight_figure post_
 runner_case runner_error_exit_zero quiet $runner_args 1 {} {fast_figure tight_figure post_figure}
 runner_case runner_post_fails norecord $runner_args 1 {} {post_figure}
 runner_case runner_logic_missing nologic $runner_args 1 {} {fast_figure tight_figure post_figure}
+runner_case runner_transient_op fallback $runner_args 1 {} {fast_figure tight_figure post_figure}
 runner_case runner_missing_header ok $runner_args 1 {} {fast_figure tight_figure}
 runner_case runner_missing_deck ok {-deck tests/cases/no_deck.sp -fast "reltol=1e-3" -ngspice tests/cases/stub_ngspice.sh} 1 {} {fast_figure tight_figure}
 runner_case runner_bad_setting ok {-deck tests/cases/stub_deck.sp -fast "reltol=1e-3\n.include x" -ngspice tests/cases/stub_ngspice.sh} 1 {} {fast_figure tight_figure}
@@ -474,6 +475,7 @@ script_case start_short preamp_start.tcl short $start_args 1 {} {gain_db start_l
 script_case start_garbled preamp_start.tcl garbled $start_args 1 {} {gain_db start_lines}
 script_case start_deck_error preamp_start.tcl deckerror $start_args 1 {} {gain_db}
 script_case start_deck_stop preamp_start.tcl deckstop $start_args 1 {} {gain_db}
+script_case start_deck_transient_op preamp_start.tcl deckfallback $start_args 1 {} {gain_db}
 script_case start_ic_renamed preamp_start.tcl ok [concat $start_args {-start ic -from xdut. -to xdut.xpre.}] 0 {{start_lines 1} {ic_x 1} {gain_db 46.0}} {nodeset_x}
 script_case start_ic_needs_from preamp_start.tcl ok [concat $start_args {-start ic}] 1 {} {gain_db}
 script_case start_bad_kind preamp_start.tcl ok [concat $start_args {-start op}] 1 {} {gain_db}

@@ -28,6 +28,11 @@ case "$STUB_CASE:$setting" in
     quiet:fast)
         echo "Error: no such vector v(x)"
         exit 0 ;;
+    fallback:fast)
+        echo "Note: Transient op started"
+        echo "Note: Transient op finished successfully"
+        echo "fast_figure = 1"
+        exit 0 ;;
     nologic:fast)
         echo "Instance: aprodtest   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0."
         echo "fast_figure = 1"

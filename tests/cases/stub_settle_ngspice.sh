@@ -35,6 +35,7 @@ if [ -n "$start" ]; then
     grep -q '^\.nodeset v(xdut\.x)=3\.125e-01$' "$start" && echo "nodeset_x = 1"
     grep -q '^\.ic v(xdut\.xpre\.x)=3\.125e-01$' "$start" && echo "ic_x = 1"
 fi
+[ "$STUB_CASE" = deckfallback ] && echo "Note: Transient op started"
 [ "$STUB_CASE" = deckerror ] && { echo "Error on line 3: unknown model"; exit 1; }
 [ "$STUB_CASE" = deckstop ] && { echo "doAnalyses: TRAN:  Timestep too small; time = 1.05e-04, timestep = 6.25e-20: trouble with node \"vdd\""; exit 1; }
 echo "gain_db = 46.0"
