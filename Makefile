@@ -19,6 +19,7 @@ include mk/rtl.mk
 include mk/crossings.mk
 include mk/recovery.mk
 include mk/layout.mk
+include mk/clockgen.mk
 
 # Measurement scripts and logic
 test: deps rtl

@@ -53,6 +53,7 @@ xdut elec ref vcm vrefp vrefn clk test testp testn mrst_l bit vdd 0 channel
 
 .control
 save v(clk) v(sdo) v(frame)
+save v(xdut.xmod.p1) v(xdut.xmod.p1b) v(xdut.xmod.p1e) v(xdut.xmod.p1eb) v(xdut.xmod.p2) v(xdut.xmod.p2b)
 
 * The frame falls at 287.6 us and is read on the next falling clock edge.
 tran 20n 290u
@@ -62,5 +63,25 @@ if finish < 289.9u
   quit 1
 end
 wrdata test.txt v(clk) v(sdo) v(frame)
+
+* clockgen phases from 20 to 40 us, for scripts/clock_timing.tcl
+* The window keeps clock.txt near 2 MB. Every point of the whole run would be about 20 MB.
+let first = 0
+while time[first] < 20u
+  let first = first + 1
+end
+let last = first
+while time[last] < 40u
+  let last = last + 1
+end
+let window = time[first,last]
+let p1 = v(xdut.xmod.p1)[first,last]
+let p1b = v(xdut.xmod.p1b)[first,last]
+let p1e = v(xdut.xmod.p1e)[first,last]
+let p1eb = v(xdut.xmod.p1eb)[first,last]
+let p2 = v(xdut.xmod.p2)[first,last]
+let p2b = v(xdut.xmod.p2b)[first,last]
+setscale window
+wrdata clock.txt p1 p1b p1e p1eb p2 p2b
 .endc
 .end

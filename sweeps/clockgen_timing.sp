@@ -70,7 +70,22 @@ let p1_rise_ns = (p1rise - clockfall)*1e9
 let p1b_fall_ns = (p1bfall - clockfall)*1e9
 let p1e_rise_ns = (p1erise - clockfall)*1e9
 let p1eb_fall_ns = (p1ebfall - clockfall)*1e9
+* Strict figures, as scripts/clock_timing.tcl takes them: a phase is on from the
+* first of its gates at its on level, and off only when every gate has left it.
+let p1_off = (p1fall + p1brise + abs(p1fall - p1brise))/2
+let p1e_off = (p1efall + p1ebrise + abs(p1efall - p1ebrise))/2
+let first_off = (p1_off + p1e_off + abs(p1_off - p1e_off))/2
+let second_on = (p2rise + p2bfall - abs(p2rise - p2bfall))/2
+let p1_on = (p1rise + p1bfall - abs(p1rise - p1bfall))/2
+let p1e_on = (p1erise + p1ebfall - abs(p1erise - p1ebfall))/2
+let first_on = (p1_on + p1e_on - abs(p1_on - p1e_on))/2
+let second_off = (p2fall + p2brise + abs(p2fall - p2brise))/2
+let input_leaves = (p1fall + p1brise - abs(p1fall - p1brise))/2
+let gap_p1_p2_ns = (second_on - first_off)*1e9
+let gap_p2_p1_ns = (first_on - second_off)*1e9
+let lead_ns = (input_leaves - p1e_off)*1e9
 print clockrise clockfall
+print gap_p1_p2_ns gap_p2_p1_ns lead_ns
 print p1e_fall_ns p1eb_rise_ns p1_fall_ns p1b_rise_ns p2_rise_ns p2b_fall_ns
 print p2_fall_ns p2b_rise_ns p1e_rise_ns p1eb_fall_ns p1_rise_ns p1b_fall_ns
 .endc

@@ -542,6 +542,109 @@ merge_failure merge_three_nets "X5 d2 g2 tail tail" "X5 d2 g2 tail"
 merge_failure merge_parameter_form "l=3u pre_layout=0" "l=3u pre_layout"
 merge_failure merge_no_subckt ".subckt pair" "* .subckt pair"
 
+# Clock generator records
+# Five clocks of the six phases with 0.5 ns edges. Phase 1 leaves with p1e at
+# 10 ns and p1eb at 10.2 ns, then p1 after the lead and p1b 0.1 ns later, and
+# p2 rises gap12 after p1b (p2b skew ns after p2). Phase 2 leaves with p2 at
+# half a period plus 10 ns and p2b 0.1 ns later, and p1e rises gap21 after p2b.
+proc clock_edges {gap12 gap21 lead skew} {
+    global period
+    set ns 1e-9
+    set half [expr {$period / 2}]
+    foreach name {p1 p1b p1e p1eb p2 p2b} {
+        set edges($name) {}
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        set base [expr {(($k + 1) * $period) / $ns}]
+        set early_off [expr {$base + 10.2}]
+        set first_off [expr {$early_off + $lead + 0.1}]
+        set second_off [expr {$base + $half / $ns + 10.1}]
+        set first_on [expr {$second_off + $gap21}]
+        lappend edges(p1e) [list [expr {$base + 10.0}] 0] [list $first_on 1]
+        lappend edges(p1eb) [list $early_off 1] [list [expr {$first_on + 0.1}] 0]
+        lappend edges(p1) [list [expr {$first_off - 0.1}] 0] [list [expr {$first_on + 5.0}] 1]
+        lappend edges(p1b) [list $first_off 1] [list [expr {$first_on + 5.1}] 0]
+        lappend edges(p2) [list [expr {$first_off + $gap12}] 1] [list [expr {$second_off - 0.1}] 0]
+        lappend edges(p2b) [list [expr {$first_off + $gap12 + $skew}] 0] [list $second_off 1]
+    }
+    return [array get edges]
+}
+
+# Level of one phase at t (ns), from its edges and its level before the first
+proc clock_level {edges start t} {
+    global vdd
+    set level $start
+    foreach edge $edges {
+        lassign $edge centre to
+        set from [expr {$to ? 0.0 : $vdd}]
+        set target [expr {$to ? $vdd : 0.0}]
+        if {$t <= $centre - 0.25} {
+            break
+        } elseif {$t >= $centre + 0.25} {
+            set level $target
+        } else {
+            set level [expr {$from + ($target - $from) * ($t - $centre + 0.25) / 0.5}]
+            break
+        }
+    }
+    return $level
+}
+
+proc clock_record {gap12 gap21 lead skew folder} {
+    global vdd period
+    array set edges [clock_edges $gap12 $gap21 $lead $skew]
+    array set start [list p1 $vdd p1b 0.0 p1e $vdd p1eb 0.0 p2 0.0 p2b $vdd]
+    set grid [list 500.0 [expr {6.5 * $period / 1e-9}]]
+    foreach name [array names edges] {
+        foreach edge $edges($name) {
+            set centre [lindex $edge 0]
+            lappend grid [expr {$centre - 0.25}] [expr {$centre + 0.25}]
+        }
+    }
+    set handle [open [file join $folder clock.txt] w]
+    foreach t [lsort -real -unique $grid] {
+        set line ""
+        foreach name {p1 p1b p1e p1eb p2 p2b} {
+            append line [format " %.12e %.9e" [expr {$t * 1e-9}] [clock_level $edges($name) $start($name) $t]]
+        }
+        puts $handle [string trim $line]
+    }
+    close $handle
+}
+
+proc clock_flat {folder} {
+    set handle [open [file join $folder clock.txt] w]
+    foreach t {1e-6 2e-6 3e-6} {
+        puts $handle "$t 1.2 $t 0.0 $t 1.2 $t 0.0 $t 0.0 $t 1.2"
+    }
+    close $handle
+}
+
+# A good record with one number of its tenth line made unreadable
+proc clock_garbled {folder} {
+    clock_record 7.0 9.0 6.0 0.1 $folder
+    set path [file join $folder clock.txt]
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    lset lines 9 [regsub {\S+$} [lindex $lines 9] 1.2.0]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+set clock_env [list SIGNOFF_VDD $vdd]
+expect_figure clock_gaps clock_timing.tcl {clock_record 7.0 9.0 6.0 0.1} {} $clock_env nonoverlap_ns 6.99 7.01
+expect_figure clock_gaps_other_order clock_timing.tcl {clock_record 9.0 7.0 6.0 0.1} {} $clock_env nonoverlap_ns 6.99 7.01
+expect_figure clock_lead clock_timing.tcl {clock_record 7.0 9.0 6.0 0.1} {} $clock_env p1e_lead_ns 5.99 6.01
+expect_figure clock_lead_swapped clock_timing.tcl {clock_record 7.0 9.0 -2.0 0.1} {} $clock_env p1e_lead_ns -2.01 -1.99
+expect_figure clock_complement_early clock_timing.tcl {clock_record 7.0 9.0 6.0 -10.0} {} $clock_env nonoverlap_ns -3.01 -2.99
+expect_failure clock_missing_file clock_timing.tcl {list} {} $clock_env nonoverlap_ns
+expect_failure clock_missing_vdd clock_timing.tcl {clock_record 7.0 9.0 6.0 0.1} {} {} nonoverlap_ns
+expect_failure clock_garbled clock_timing.tcl {clock_garbled} {} $clock_env nonoverlap_ns
+expect_failure clock_short_line clock_timing.tcl {garble clock.txt "2.0e-9 0.0 2.0e-9 1.0"} {} $clock_env nonoverlap_ns
+expect_failure clock_no_edges clock_timing.tcl {clock_flat} {} $clock_env nonoverlap_ns
+
 puts ""
 if {[llength $missed]} {
     puts "listed misses: [join $missed {, }]"
