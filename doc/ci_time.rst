@@ -116,6 +116,41 @@ That is 26%, the preamp's share of the PSP devices (76 of 277), and it
 would leave the test deck short of the whole channel that the plan asks
 for, so the deck keeps the preamp.
 
+clockgen with fewer edges in series
+-----------------------------------
+Two redesigns of clockgen tried to cut the sharp edges that follow each clock
+edge in series. Both keep the cell's ports and take each complement beside its
+phase rather than one stage after it.
+
+- Attempt 1 (commit 64c2b44) has one input inverter and NOR outputs loaded by
+  MIM, so that the NORs are the first delay stages. Each phase driver sits on
+  a delay node next to a squaring inverter, which drives the complement.
+  There are 38 transistors where the old cell has 50.
+- Attempt 2 (commit 6d236a6) makes the gap with NAND outputs (series NMOS at
+  L = 2 um on 290 fF) and the p1e lead with a single stage at L = 1.5 um on
+  250 fF. This is three slow stages where the old cell has six, and 32
+  transistors.
+
+``make clockgen-speed`` builds the test deck at tt and vtest = 0 V, stops it at
+20 us, and runs it at the fast setting once with the clockgen of ae3aec1 and
+once with a second cell. The two ngspice runs are started together, and each
+prints its user CPU seconds and ``Accepted timepoints``.
+
+==========================================  ============  ============
+Run of ``make clockgen-speed``               CPU seconds   Time points
+==========================================  ============  ============
+ae3aec1 against attempt 1, old               87.0          10259
+ae3aec1 against attempt 1, new               76.4          9884
+ae3aec1 against attempt 2, old               89.2          10259
+ae3aec1 against attempt 2, new               75.1          9044
+==========================================  ============  ============
+
+Attempt 1 saves 12% of the CPU time and attempt 2 saves 16%, where we had aimed
+for a fifth. Both were measured with the attempt's cell in the working tree,
+the second with one timing run of clockgen beside it, on a machine that
+the other work also used. So cells/clockgen.spice stays the cell of ae3aec1.
+``doc/failures/clockgen_edges.rst`` gives the reason.
+
 THD record
 ----------
 preamp_thd now simulates 2.51 ms and ``scripts/thd.tcl`` drops the first

@@ -1,0 +1,45 @@
+clockgen with fewer edges in series
+===================================
+
+Symptom
+-------
+Two redesigns of clockgen saved 12% and 16% of the CPU time of the test deck's
+first 20 us at tt, against the fifth that would justify a new cell
+(``make clockgen-speed``, ``doc/ci_time.rst``). Accepted time points fell
+only 4% and 12%.
+
+The timing row that came with them showed a second problem, in the cell
+that is kept. Taken strictly, p1e's lead over p1 is under 5 ns at tt and at
+every fast corner (table in ``doc/crossings.rst``). It is 4.79 ns at tt, 3.77 ns
+at ff_hot and 2.91 ns at ff_cold.
+
+Cause
+-----
+No census of time points was made for the attempts, so this is our reading.
+The bursts of time points after each clock edge are not set by the sharp
+edges alone. The delay lines must ramp for 20 to 40 ns after every clock edge
+to give 5 ns of gap and lead at ff_cold, and the slow ramps through the
+inverters that follow them cost points all the way. The comparator's latch and
+the DAC switching stay as they were. Fewer transistors take only a few
+percent off each time point, since clockgen holds 50 of the channel's roughly
+330 PSP devices.
+
+In attempt 1 the phase driver sits on the slow delay node, so the phase
+itself has a slow, ramp-limited edge with crowbar current in the big driver.
+Attempt 2 removes three of the six slow stages, but its NAND stages must be weaker (L = 2 um) to keep the same
+gap, so each ramp lasts longer.
+
+The old cell's lead is two delay stages on 75 fF plus a squarer, which gives
+about 4 ns at ff_hot as its comment says. Nothing held it to 5 ns before this
+row, and at the fast corners it stays under.
+
+Fix
+---
+None yet. cells/clockgen.spice stays the cell of ae3aec1, and both attempts
+are kept in history (64c2b44 and 6d236a6). The rows clock_nonoverlap and
+clock_p1e_lead in ``signoff/channel.toml`` now read the phases of every locked
+test run, so clock_p1e_lead will stay missed until the lead grows. Larger MIM
+loads on d3 and e2 (attempt 1 used 200 fF on its lead stages, and gave 5.98 ns at ff_cold) should
+do it at the cost of about 170 um2 of MIM. Attempt 2 gave 6.50 ns lead and
+5.68 ns gap at ff_cold (``signoff sim sweeps/clockgen_timing.toml
+clockgen_timing --corner ff_cold``) but was not run at the other corners.
