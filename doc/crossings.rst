@@ -474,3 +474,39 @@ preamp_phase_margin (deg)   at least 55     94.87 (ss_hot) to 97.55
 
 Every run ended with exit 0 and took 7 to 21 s. The other benches of
 ``make crossings`` were not rerun, because the lag touches only preamp_core.
+
+clockgen timing
+---------------
+
+clockgen's phase edges were taken at every locked and crossing corner with
+``signoff sim sweeps/clockgen_timing.toml clockgen_timing --corner C --samples 0
+-j 1`` at commit f7b060a (the cell of ae3aec1), one run a corner, outside CI.
+The deck loads clockgen with integ1's input branch, as preamp_thd does, and
+reads the third clock. The figures are the strict ones of
+``scripts/clock_timing.tcl``. A phase is on from the first of its gates past
+vdd/2 until the last has left, with p1e and p1eb counted in phase 1. The lead
+runs from p1e and p1eb both past vdd/2 to the first gate of the input switch.
+
+============  ===========  ===========  =========
+Corner        p1 to p2     p2 to p1     p1e lead
+              (ns)         (ns)         (ns)
+============  ===========  ===========  =========
+tt            10.06        10.18        4.79
+ss_cold       14.93        15.04        6.52
+ff_hot        7.84         7.94         3.77
+ss_hot        17.59        17.73        8.32
+ff_cold       6.19         6.27         2.91
+ff_hot_low    10.20        10.33        4.90
+ss_cold_high  9.98         10.08        4.68
+ss_cold_bcs   12.45        12.57        5.33
+ff_hot_wcs    9.44         9.54         4.55
+sf_hot_low    13.59        13.72        6.54
+fs_hot_low    13.12        13.26        6.29
+sf_cold_high  8.06         8.15         3.82
+fs_cold_high  7.65         7.74         3.60
+============  ===========  ===========  =========
+
+The non-overlap holds 5 ns at every corner, with ff_cold the tightest at
+6.19 ns. The p1e lead is under 5 ns at tt, at every fast corner and at
+ss_cold_high, so the row clock_p1e_lead is missed with this cell
+(``doc/failures/clockgen_edges.rst``).
