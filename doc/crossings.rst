@@ -480,7 +480,8 @@ clockgen timing
 
 clockgen's phase edges were taken at every locked and crossing corner with
 ``signoff sim sweeps/clockgen_timing.toml clockgen_timing --corner C --samples 0
--j 1`` at commit f7b060a (the cell of ae3aec1), one run a corner, outside CI.
+-j 1`` with the deck of 88fe7b9 and the cell of f7b060a (that of ae3aec1), one
+run a corner, outside CI.
 The deck loads clockgen with integ1's input branch, as preamp_thd does, and
 reads the third clock. The figures are the strict ones of
 ``scripts/clock_timing.tcl``. A phase is on from the first of its gates past
