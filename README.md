@@ -64,6 +64,7 @@ own row core_gain at 45.82, 45.72 and 45.64 dB, and the layout fault).
 | preamp_settling (ms, own row) | at most 1000 | 245 | 862 | 107 | extracted core | met |
 | preamp_offset (mV, own row, 20 samples) | at most 35 | 18.4 | | | extracted core | met |
 | model_sndr, model_counts, logic and flow rows | | | | | | not built yet |
+| clock_nonoverlap, clock_p1e_lead (ns, own rows) | at least 5 | | | | schematic (clockgen) | added after this run; the timing sweep puts the p1e lead under 5 ns at tt and ff_hot (`doc/crossings.rst`) |
 
 The own row preamp_offset runs at tt. The same 20 samples run by hand on
 the extracted core at ss_cold and ff_hot read at most 17.3 and 20.9 mV
@@ -141,6 +142,7 @@ core (`make layout extract`), runs `signoff run` on every configuration in
 | `make crossings` | each block's shortest bench at the crossing corners of `sweeps/crossings.toml`, outside CI |
 | `make crossings-channel` | the whole-channel test bench at chosen crossing corners, outside CI |
 | `make recovery` | the preamp's overload recovery after a 10 mV, 1 ms electrode step at tt, ss_cold and ff_hot, outside CI (`doc/preamp.rst`) |
+| `make clockgen-speed` | CPU seconds and time points of the test deck's first 20 us with two clockgen cells side by side, outside CI (`doc/ci_time.rst`) |
 | `make layout` | draws preamp_core by `layout/preamp_core.tcl` into `build/layout/preamp_core.gds` (`doc/layout.rst`) |
 | `make extract` | extracts the drawn core with `signoff extract` into `build/magic/` and merges the fingers of each transistor into `build/merged/preamp_core.spice`, the netlist that every channel run takes |
 | `make layout-png` | redraws `doc/preamp_core_layout.png` from the GDS |
@@ -152,9 +154,9 @@ core (`make layout extract`), runs `signoff run` on every configuration in
 | `cells/` | one subcircuit a file: preamp_core, preamp_ota, bias, ota, sampler, integ1, integ2, comparator, clockgen, testmux, modulator, channel |
 | `benches/` | ngspice decks, one per bench of `signoff/channel.toml` |
 | `rtl/` | prodtest, the production-test logic |
-| `scripts/` | Tcl measurements that the benches run after ngspice (tone_corr, density_err, thd_db, recovery), and the runners of the command benches (`channel_tran.tcl`, `preamp_start.tcl`, with their shared steps in `spice_lib.tcl`), and the finger merge of the extracted core (`merge_fingers.tcl`) |
+| `scripts/` | Tcl measurements that the benches run after ngspice (tone_corr, density_err, nonoverlap_ns and p1e_lead_ns, thd_db, recovery), and the runners of the command benches (`channel_tran.tcl`, `preamp_start.tcl`, with their shared steps in `spice_lib.tcl`), and the finger merge of the extracted core (`merge_fingers.tcl`) |
 | `tests/` | tests of the measurement scripts and of the runners (`tests/cases/` holds our own inputs and two stand-ins for ngspice) |
 | `signoff/` | the channel's configuration and its locked limits, the drawn core's configuration, and the pending list |
-| `sweeps/` | configurations outside CI (the crossing corners, the overload recovery, and the clockgen timing from which preamp_thd's bench phases are set) |
+| `sweeps/` | configurations outside CI (the crossing corners, the overload recovery, the clockgen timing from which preamp_thd's bench phases are set, and clockgen's CPU time) |
 | `layout/` | the Magic Tcl script of the drawn preamp core, the step that adds the resistor layers to its GDS, and the plot of the GDS |
 | `doc/` | the design review table, design notes and one note per design failure |
