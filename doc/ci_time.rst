@@ -134,22 +134,24 @@ phase rather than one stage after it.
 ``make clockgen-speed`` builds the test deck at tt and vtest = 0 V, stops it at
 20 us, and runs it at the fast setting once with the clockgen of ae3aec1 and
 once with a second cell. The two ngspice runs are started together, and each
-prints its user CPU seconds and ``Accepted timepoints``.
+prints its user CPU seconds and ``Accepted timepoints``. Both runs below were
+made at commit 3bcc99b, one after the other, with no other run of ours on the
+machine (load average under 2):
 
 ==========================================  ============  ============
-Run of ``make clockgen-speed``               CPU seconds   Time points
+``make clockgen-speed CLOCKGEN_NEW_COMMIT``  CPU seconds   Time points
 ==========================================  ============  ============
-ae3aec1 against attempt 1, old               87.0          10259
-ae3aec1 against attempt 1, new               76.4          9884
-ae3aec1 against attempt 2, old               89.2          10259
-ae3aec1 against attempt 2, new               75.1          9044
+=64c2b44, cell of ae3aec1                    97.5          10259
+=64c2b44, attempt 1                          86.8          9884
+=6d236a6, cell of ae3aec1                    103.4         10259
+=6d236a6, attempt 2                          85.5          9044
 ==========================================  ============  ============
 
-Attempt 1 saves 12% of the CPU time and attempt 2 saves 16%, where we had aimed
-for a fifth. Both were measured with the attempt's cell in the working tree,
-the second with one timing run of clockgen beside it, on a machine that
-the other work also used. So cells/clockgen.spice stays the cell of ae3aec1.
-``doc/failures/clockgen_edges.rst`` gives the reason.
+Attempt 1 saves 11% of the CPU time and attempt 2 saves 17%, where we had aimed
+for a fifth. Earlier runs of each attempt, with its cell in the working tree,
+gave 12% and 16%. The old cell's own time moves by 6% between the two runs,
+so only the ratio within a run counts. cells/clockgen.spice stays the cell of
+ae3aec1, and ``doc/failures/clockgen_edges.rst`` gives the reason.
 
 THD record
 ----------

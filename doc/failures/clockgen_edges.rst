@@ -3,7 +3,7 @@ clockgen with fewer edges in series
 
 Symptom
 -------
-Two redesigns of clockgen saved 12% and 16% of the CPU time of the test deck's
+Two redesigns of clockgen saved 11% and 17% of the CPU time of the test deck's
 first 20 us at tt, against the fifth that would justify a new cell
 (``make clockgen-speed``, ``doc/ci_time.rst``). Accepted time points fell
 only 4% and 12%.
@@ -11,7 +11,10 @@ only 4% and 12%.
 The timing row that came with them showed a second problem, in the cell
 that is kept. Taken strictly, p1e's lead over p1 is under 5 ns at tt and at
 every fast corner (table in ``doc/crossings.rst``). It is 4.79 ns at tt, 3.77 ns
-at ff_hot and 2.91 ns at ff_cold.
+at ff_hot and 2.91 ns at ff_cold. The whole test bench at tt, vtest = 0 V, read
+the same from its own phases (``signoff sim signoff/channel.toml test --corner
+tt --samples 0 --at vtest=0.0 -j 1 --out build/test_tt`` at 88fe7b9):
+nonoverlap_ns = 10.133 and p1e_lead_ns = 4.833, with density_err = 0.
 
 Cause
 -----
