@@ -43,6 +43,31 @@ are kept in history (64c2b44 and 6d236a6). The rows clock_nonoverlap and
 clock_p1e_lead in ``signoff/channel.toml`` now read the phases of every locked
 test run, so clock_p1e_lead will stay missed until the lead grows. Larger MIM
 loads on d3 and e2 (attempt 1 used 200 fF on its lead stages, and gave 5.98 ns at ff_cold) should
-do it at the cost of about 170 um2 of MIM. Attempt 2 gave 6.50 ns lead and
-5.68 ns gap at ff_cold (``signoff sim sweeps/clockgen_timing.toml
-clockgen_timing --corner ff_cold``) but was not run at the other corners.
+do it at the cost of about 170 um2 of MIM.
+
+Attempt 2 holds both rows at every corner. Its cell was run through the same
+sweep as the table in ``doc/crossings.rst`` (the deck of 3bcc99b with the cell
+of 6d236a6, one ``signoff sim sweeps/clockgen_timing.toml clockgen_timing
+--corner C --samples 0 -j 1`` a corner):
+
+============  ===========  ===========  =========
+Corner        p1 to p2     p2 to p1     p1e lead
+              (ns)         (ns)         (ns)
+============  ===========  ===========  =========
+tt            9.61         9.85         11.13
+ss_cold       12.28        12.67        15.37
+ff_hot        8.88         9.13         9.00
+ss_hot        17.66        17.91        20.16
+ff_cold       5.68         5.90         6.50
+ff_hot_low    10.98        11.26        11.16
+ss_cold_high  8.69         8.89         11.07
+ss_cold_bcs   10.26        10.70        12.64
+ff_hot_wcs    10.55        10.79        10.82
+sf_hot_low    13.85        14.07        14.58
+fs_hot_low    13.87        14.14        15.47
+sf_cold_high  7.02         7.23         8.44
+fs_cold_high  6.96         7.18         8.55
+============  ===========  ===========  =========
+
+So attempt 2 would close the lead and save 17% of a test run, but it has not
+been run through a whole test or record bench.
