@@ -21,6 +21,7 @@ include mk/plots.mk
 include mk/crossings.mk
 include mk/recovery.mk
 include mk/layout.mk
+include mk/clockgen.mk
 
 # Measurement scripts and logic
 test: deps rtl model

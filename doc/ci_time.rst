@@ -116,6 +116,43 @@ That is 26%, the preamp's share of the PSP devices (76 of 277), and it
 would leave the test deck short of the whole channel that the plan asks
 for, so the deck keeps the preamp.
 
+clockgen with fewer edges in series
+-----------------------------------
+Two redesigns of clockgen tried to cut the sharp edges that follow each clock
+edge in series. Both keep the cell's ports and take each complement beside its
+phase rather than one stage after it.
+
+- Attempt 1 (commit 64c2b44) has one input inverter and NOR outputs loaded by
+  MIM, so that the NORs are the first delay stages. Each phase driver sits on
+  a delay node next to a squaring inverter, which drives the complement.
+  There are 38 transistors where the old cell has 50.
+- Attempt 2 (commit 6d236a6) makes the gap with NAND outputs (series NMOS at
+  L = 2 um on 290 fF) and the p1e lead with a single stage at L = 1.5 um on
+  250 fF. This is three slow stages where the old cell has six, and 32
+  transistors.
+
+``make clockgen-speed`` builds the test deck at tt and vtest = 0 V, stops it at
+20 us, and runs it at the fast setting once with the clockgen of ae3aec1 and
+once with a second cell. The two ngspice runs are started together, and each
+prints its user CPU seconds and ``Accepted timepoints``. Both runs below were
+made at commit 3bcc99b, one after the other, with no other run of ours on the
+machine (load average under 2):
+
+==========================================  ============  ============
+``make clockgen-speed CLOCKGEN_NEW_COMMIT``  CPU seconds   Time points
+==========================================  ============  ============
+=64c2b44, cell of ae3aec1                    97.5          10259
+=64c2b44, attempt 1                          86.8          9884
+=6d236a6, cell of ae3aec1                    103.4         10259
+=6d236a6, attempt 2                          85.5          9044
+==========================================  ============  ============
+
+Attempt 1 saves 11% of the CPU time and attempt 2 saves 17%, where we had aimed
+for a fifth. Earlier runs of each attempt, with its cell in the working tree,
+gave 12% and 16%. The old cell's own time moves by 6% between the two runs,
+so only the ratio within a run counts. cells/clockgen.spice stays the cell of
+ae3aec1, and ``doc/failures/clockgen_edges.rst`` gives the reason.
+
 THD record
 ----------
 preamp_thd now simulates 2.51 ms and ``scripts/thd.tcl`` drops the first
