@@ -257,6 +257,18 @@ finding stands on ``signoff/pending``.
        corner, on the extracted core; the DRC of the drawn core with the
        recommended rules in ``signoff run signoff/preamp_core.toml`` (0
        errors, 169,435 um2 of MIM, ``doc/layout.rst``).
+   * - R20
+     - A bench of its own for the model's test-mode agreement would repeat
+       the nine transistor test runs, about 190 CPU minutes.
+     - high
+     - The test bench runs the model after its transistor run, at the same
+       corner and vtest, with parameters from its own block runs
+       (``scripts/model.tcl -mode test``), and prints count_diff, the
+       difference of the two serial counts (``scripts/count_diff.tcl``).
+       model_counts reads those very runs.
+     - model_counts at every corner and vtest; the count comparison by the
+       count_diff cases of ``tests/run.tcl`` (counts in both orders, a
+       missing, empty or garbled model count, a missing record).
    * - R21
      - clockgen sets half the cost of a channel run, and preamp_thd carried
        it.
@@ -288,11 +300,52 @@ finding stands on ``signoff/pending``.
        Cf-size MIM dummies round the Cf array, metal-only dummies at the
        Cin edges) holds 169,435 um2, with the lag capacitor down to one
        unit (``doc/failures/settling_extracted.rst``). The modulator adds
-       11,989 from its device sizes, so the channel holds 181,424, over the
+       12,156 from its device sizes, so the channel holds 181,591, over the
        rule for a chip; Cin cannot shrink and Cc, the lag, Cres and Cf hold
        their figures only as MIM.
      - The DRC of ``signoff run signoff/preamp_core.toml``; the MIM table
        in ``doc/preamp.rst``; mim-channel on ``signoff/pending``.
+   * - R24
+     - Nothing checked clockgen's timing at the corners once preamp_thd ran
+       on bench phases, and a complement one stage early would leave about
+       4.4 ns at ff_hot.
+     - medium
+     - The test runs write the six phases from 20 to 40 us and
+       ``scripts/clock_timing.tcl`` prints nonoverlap_ns and p1e_lead_ns.
+       The first reading found the p1e lead short: 4.83 ns at tt in a whole
+       test run, 3.77 ns at ff_hot and 2.91 ns at ff_cold in the timing
+       sweep. The two lead stages now carry 200 fF each in place of 75 fF,
+       and the sweep reads a lead of 5.90 ns at ff_cold, 7.51 ns at ff_hot
+       and 9.77 ns at tt (``doc/crossings.rst``,
+       ``doc/failures/clockgen_edges.rst``).
+     - The own rows clock_nonoverlap and clock_p1e_lead (at least 5 ns) on
+       every test run at every corner; the timing sweep at the crossings,
+       outside CI; the clock cases of ``tests/run.tcl``.
+   * - R25
+     - The model's block runs hold switched-capacitor nodes, whose operating
+       point once converged only through ngspice's transient fallback, and
+       a failed model stage could void the transistor figures of a test run.
+     - medium
+     - Every held block run starts each .op from its own settled clocked
+       transient (``spice::held_start``), and every command bench fails on
+       a transient operating point. The step and comparator runs start from
+       a transient of their own. density_err and the clock figures are
+       printed before the model stage, which runs in the corner runs only;
+       a mismatch sample's log says that it skipped the stage.
+     - test_density, clock_p1e_lead and model_counts at every corner; the
+       fallback cases of ``tests/run.tcl`` for the held start, the channel
+       runner and the preamp runner.
+   * - R26
+     - Counted term by term, the model, the faults and the extracted core
+       bring CI to about 93 minutes, and only a clockgen with fewer events
+       in series would bring it to 70 to 80.
+     - low
+     - The two clockgen attempts saved 11% and 17% of the first 20 us of a
+       test run, under the fifth that a new cell had to save, so the cell
+       kept its structure (R21). The model stage adds about 70 s to each
+       corner run of test, and the model bench about 95 s a corner.
+     - The CPU table of each whole run in ``doc/ci_time.rst``; ci-time on
+       ``signoff/pending`` while a run takes over 30 minutes.
    * - W1
      - Input noise at ff_hot is 4.97 uVrms against 4. The reviewer's kit runs
        put most of the pair's gate current in gate-drain tunnelling, which
@@ -335,7 +388,7 @@ finding stands on ``signoff/pending``.
        174,800 um2 for a chip (MIM.gR); the lag adds 20,000 um2.
      - medium
      - Fixed for the core as R19 and R23: 169,435 um2 as drawn, with its
-       dummies. The channel's 181,424 stays on ``signoff/pending`` as
+       dummies. The channel's 181,591 stays on ``signoff/pending`` as
        mim-channel.
      - As R19 and R23.
    * - W5

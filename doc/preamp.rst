@@ -276,9 +276,9 @@ core total                                                169,438
 The core total is 5,362 um2 under the rule, and the drawn core measures
 169,435 um2 on layer 36/0 and passes DRC (``doc/layout.rst``).
 Before, the core held about 198,000 um2 (lag 30 pF, Cc 16 pF, Cres 10 pF on
-MIM). The modulator's cells hold 11,989 um2 more (integ1: Cs1 1,991,
+MIM). The modulator's cells hold 12,156 um2 more (integ1: Cs1 1,991,
 Ci1 3,982, OTA Cc 2,381 and CMFB 269; integ2: Cs2 331, Ci2 662, OTA Cc
-1,331 and CMFB 269; clockgen 774), so the whole channel holds 181,424 um2,
+1,331 and CMFB 269; clockgen 941), so the whole channel holds 181,591 um2,
 over the rule for a chip (the pending item mim-channel). Cin cannot shrink
 (its size sets the noise of the pair's gate current), and Cc, the lag, Cres
 and Cf hold their figures only as MIM (a MOS Cres leaks into out, see

@@ -38,12 +38,13 @@ row, and at the fast corners it stays under.
 
 Fix
 ---
-None yet. cells/clockgen.spice stays the cell of ae3aec1, and both attempts
-are kept in history (64c2b44 and 6d236a6). The rows clock_nonoverlap and
-clock_p1e_lead in ``signoff/channel.toml`` now read the phases of every locked
-test run, so clock_p1e_lead will stay missed until the lead grows. Larger MIM
-loads on d3 and e2 (attempt 1 used 200 fF on its lead stages, and gave 5.98 ns at ff_cold) should
-do it at the cost of about 170 um2 of MIM.
+cells/clockgen.spice keeps the structure of ae3aec1, and both attempts are
+kept in history (64c2b44 and 6d236a6). The two lead stages (d3 and e2) now
+carry 200 fF each (11.5 um square) in place of 75 fF, which costs 167 um2 of
+MIM. The timing sweep then reads a lead of 5.90 ns at ff_cold, 7.51 ns at
+ff_hot and 9.77 ns at tt, and the gaps do not move (second table in
+``doc/crossings.rst``). The rows clock_nonoverlap and clock_p1e_lead read the
+phases of every locked test run.
 
 Attempt 2 holds both rows at every corner. Its cell was run through the same
 sweep as the table in ``doc/crossings.rst`` (the deck of 3bcc99b with the cell
