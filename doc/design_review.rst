@@ -44,9 +44,12 @@ finding stands on ``signoff/pending``.
        around a railed amplifier.
      - high
      - The loop benches settle with a clocked transient, hold those nodes
-       through bench-only 1 TOhm resistors for .op and .ac, and print the
-       output common-mode error (cm_err_mv, fails above 20 mV). The record and
-       test benches start them with .ic.
+       through bench-only 100 MOhm resistors for .op and .ac, and print the
+       output common-mode error (cm_err_mv, fails above 20 mV). The
+       common-mode holder is trimmed by secant steps of at most 2 mV
+       (``doc/failures/integrator_loop_fallback.rst``). record starts from
+       its settled preamp levels as .ic, and test ramps every supply from
+       zero and resets the integrators through the test logic.
      - ``int1_loop`` and ``int2_loop`` (cm_err_mv), run through
        ``scripts/loop_start.tcl``, which starts each .op from the settled
        transient and fails on a transient operating point; its stub tests in
@@ -96,7 +99,15 @@ finding stands on ``signoff/pending``.
      - medium
      - OTA1 input devices of at least 16 um2, Cs1 = 1.5 pF, and the model
        takes white and 1/f densities from .noise.
-     - ``cells/ota.spice`` device sizes; model_sndr is pending with the model.
+     - ``cells/ota.spice`` device sizes, and model_sndr at every corner: the
+       model takes OTA1's white density and 1/f coefficient from a .noise run
+       of integ1 in its held integrating phase (``benches/model_ota1.sp``).
+       That run gives 1.40e-10 V2 at tt and 1.68e-10 V2 at ff_hot, about
+       23 and 25 uVrms over the band, over the plan's 15 uVrms, because the
+       PMOS loads add their own 1/f noise. model_sndr still reads 74.49,
+       75.18 and 73.69 dB at tt, ss_cold and ff_hot (``signoff sim
+       signoff/channel.toml model`` at 1a4e084, ``build/m1``), and the
+       stretch row's 76 dB is missed at every corner.
    * - R10
      - At f_low = 100 Hz the pseudo-resistor noise is 1.26 uV, not 0.5 uV.
      - low
@@ -276,8 +287,11 @@ finding stands on ``signoff/pending``.
      - Fixed for preamp_thd: its sampling load takes six bench phases with
        0.5 ns edges through 200 Ohm, timed from a clockgen run at tt
        (``sweeps/clockgen_timing.toml``), and clockgen left its cell list.
-       record and test keep the transistor clockgen; a clockgen with fewer
-       events in series is not built.
+       record and test keep the transistor clockgen. Two clockgen designs
+       with fewer events in series saved 11% and 17% of the first 20 us of
+       a test run at tt (``make clockgen-speed``), under the fifth that a
+       new cell had to save, so the cell kept its structure
+       (``doc/failures/clockgen_edges.rst``, ``doc/ci_time.rst``).
      - ``preamp_thd``, ``record`` and ``test`` at every corner, and the
        side-by-side CPU table in ``doc/ci_time.rst``.
    * - R22
