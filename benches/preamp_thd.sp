@@ -28,15 +28,15 @@ rbitb bitbsource bitb 1k
 * integ1's phases, 0.5 ns edges through 200 Ohm
 * Each source crosses half supply where clockgen's phase did, at the delays after the
 * clock edges (50% points) printed by `signoff sim sweeps/clockgen_timing.toml
-* clockgen_timing --corner tt --samples 0` at commit 8d93a25 (the same at b9b04e7).
+* clockgen_timing --corner tt --samples 0` with the cell of eeb100c.
 * The same delays serve every corner; clockgen itself runs in record and test.
 .param period=976.5625n clockrise=489.28125n clockfall=977.5625n edge=0.5n
-vp1e p1esource 0 pulse({vdd} 0 {clockrise + 10.562n - edge/2} {edge} {edge} {clockfall + 20.701n - clockrise - 10.562n - edge} {period})
-vp1eb p1ebsource 0 pulse(0 {vdd} {clockrise + 10.641n - edge/2} {edge} {edge} {clockfall + 20.819n - clockrise - 10.641n - edge} {period})
-vp1 p1source 0 pulse({vdd} 0 {clockrise + 15.435n - edge/2} {edge} {edge} {clockfall + 25.021n - clockrise - 15.435n - edge} {period})
-vp1b p1bsource 0 pulse(0 {vdd} {clockrise + 15.495n - edge/2} {edge} {edge} {clockfall + 25.107n - clockrise - 15.495n - edge} {period})
-vp2 p2source 0 pulse(0 {vdd} {clockrise + 25.559n - edge/2} {edge} {edge} {clockfall + 10.509n - clockrise - 25.559n - edge} {period})
-vp2b p2bsource 0 pulse({vdd} 0 {clockrise + 25.623n - edge/2} {edge} {edge} {clockfall + 10.522n - clockrise - 25.623n - edge} {period})
+vp1e p1esource 0 pulse({vdd} 0 {clockrise + 10.562n - edge/2} {edge} {edge} {clockfall + 20.699n - clockrise - 10.562n - edge} {period})
+vp1eb p1ebsource 0 pulse(0 {vdd} {clockrise + 10.641n - edge/2} {edge} {edge} {clockfall + 20.817n - clockrise - 10.641n - edge} {period})
+vp1 p1source 0 pulse({vdd} 0 {clockrise + 20.410n - edge/2} {edge} {edge} {clockfall + 30.443n - clockrise - 20.410n - edge} {period})
+vp1b p1bsource 0 pulse(0 {vdd} {clockrise + 20.482n - edge/2} {edge} {edge} {clockfall + 30.547n - clockrise - 20.482n - edge} {period})
+vp2 p2source 0 pulse(0 {vdd} {clockrise + 30.548n - edge/2} {edge} {edge} {clockfall + 10.509n - clockrise - 30.548n - edge} {period})
+vp2b p2bsource 0 pulse({vdd} 0 {clockrise + 30.612n - edge/2} {edge} {edge} {clockfall + 10.522n - clockrise - 30.612n - edge} {period})
 rp1e p1esource p1e 200
 rp1eb p1ebsource p1eb 200
 rp1 p1source p1 200

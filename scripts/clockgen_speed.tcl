@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] spice_lib.tcl]
 set spice::tool clockgen_speed
 
-array set option {-old "" -new "" -deck benches/test.sp -stop 20u -fast "method=gear reltol=1e-4 xtrtol=7"}
+array set option {-old "" -new "" -deck benches/test.sp -stop 20u -fast "method=gear reltol=1e-4 xtrtol=7" -ngspice ngspice}
 spice::options option $argv
 if {$option(-old) eq ""} {
     spice::fail "no -old given, the clockgen cell to compare with"
@@ -10,7 +10,7 @@ if {$option(-old) eq ""} {
 if {![spice::setting_ok $option(-fast)] || ![spice::setting_ok $option(-stop)]} {
     spice::fail "the setting or stop time is not plain ngspice text"
 }
-lassign [spice::prepare ngspice] folder header netlist
+lassign [spice::prepare $option(-ngspice)] folder header netlist
 lassign [spice::read_deck $option(-deck)] title circuit control
 
 # Netlists

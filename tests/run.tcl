@@ -972,6 +972,41 @@ expect_failure clock_garbled clock_timing.tcl {clock_garbled} {} $clock_env nono
 expect_failure clock_short_line clock_timing.tcl {garble clock.txt "2.0e-9 0.0 2.0e-9 1.0"} {} $clock_env nonoverlap_ns
 expect_failure clock_no_edges clock_timing.tcl {clock_flat} {} $clock_env nonoverlap_ns
 
+
+# clockgen run time
+# A stand-in for ngspice burns twice the CPU time on the old cell's deck, so
+# the ratio reads near 0.5; a swapped pair would read 2.
+proc speed_case {name stub_case arguments expect_status low high} {
+    set folder [case_folder $name]
+    set handle [open [file join $folder header.spice] w]
+    puts $handle "* header"
+    close $handle
+    set handle [open [file join $folder cells.spice] w]
+    puts $handle ".subckt clockgen clk p1 vdd vss\n.ends clockgen"
+    close $handle
+    set handle [open [file join $folder clockgen_old.spice] w]
+    puts $handle "* old cell\n.subckt clockgen clk p1 vdd vss\nr1 clk p1 1k\n.ends clockgen"
+    close $handle
+    set environment [list SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_NETLIST [file join $folder cells.spice] STUB_CASE $stub_case]
+    set arguments [string map [list FOLDER $folder] $arguments]
+    lassign [run_script clockgen_speed.tcl $folder $arguments $environment] status output
+    set ratio [figure $output cpu_ratio]
+    if {$expect_status == 0} {
+        set ok [expr {$status == 0 && $ratio ne "" && $ratio >= $low && $ratio <= $high
+            && [figure $output old_points] == 1000 && [figure $output new_points] == 800}]
+    } else {
+        set ok [expr {$status != 0 && $ratio eq ""}]
+    }
+    result $name $ok "status $status: $output"
+}
+set speed_args {-deck tests/cases/stub_deck.sp -ngspice tests/cases/stub_speed_ngspice.sh -old FOLDER/clockgen_old.spice}
+speed_case speed_half ok $speed_args 0 0.35 0.65
+speed_case speed_stop stop $speed_args 1 0 0
+speed_case speed_no_points nopoints $speed_args 1 0 0
+speed_case speed_no_old ok {-deck tests/cases/stub_deck.sp -ngspice tests/cases/stub_speed_ngspice.sh} 1 0 0
+speed_case speed_old_without_cell ok {-deck tests/cases/stub_deck.sp -ngspice tests/cases/stub_speed_ngspice.sh -old FOLDER/header.spice} 1 0 0
+
 puts ""
 if {[llength $missed]} {
     puts "listed misses: [join $missed {, }]"
