@@ -511,3 +511,16 @@ The non-overlap holds 5 ns at every corner, with ff_cold the tightest at
 6.19 ns. The p1e lead is under 5 ns at tt, at every fast corner and at
 ss_cold_high, so the row clock_p1e_lead is missed with this cell
 (``doc/failures/clockgen_edges.rst``).
+
+The test bench reads the same figures from its own phases, 20 to 40 us into
+the whole channel at vtest = 0 V (``signoff sim signoff/channel.toml test
+--corner C --samples 0 --at vtest=0.0 -j 1`` at 88fe7b9 and 3bcc99b, with
+the same cell):
+
+========  =============  =============  ===========  ==========================
+Corner    nonoverlap_ns  p1e_lead_ns    density_err  Run
+========  =============  =============  ===========  ==========================
+tt        10.133         4.833          0            fast setting, 17.7 CPU min
+ss_cold   15.009         6.551          0            tight retry after a stop
+                                                     at 5.93 us, 29.0 CPU min
+========  =============  =============  ===========  ==========================
