@@ -515,3 +515,16 @@ fs_cold_high  7.65         7.74         3.60       7.66         7.74         7.4
 With 200 fF on the lead stages every gap and the lead hold 5 ns at every
 corner. ff_cold is the tightest, with a gap of 6.19 ns and a lead of 5.90 ns
 (``doc/failures/clockgen_edges.rst``).
+
+The test bench reads the same figures from its own phases, 20 to 40 us into
+the whole channel at vtest = 0 V (``signoff sim signoff/channel.toml test
+--corner C --samples 0 --at vtest=0.0 -j 1`` at 88fe7b9 and 3bcc99b, with
+the same cell):
+
+========  =============  =============  ===========  ==========================
+Corner    nonoverlap_ns  p1e_lead_ns    density_err  Run
+========  =============  =============  ===========  ==========================
+tt        10.133         4.833          0            fast setting, 17.7 CPU min
+ss_cold   15.009         6.551          0            tight retry after a stop
+                                                     at 5.93 us, 29.0 CPU min
+========  =============  =============  ===========  ==========================
