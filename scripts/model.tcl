@@ -50,17 +50,7 @@ proc take {output names run} {
 proc block_run {name deck {start ""}} {
     global folder header netlist
     lassign [spice::read_deck $deck] title circuit control
-    lassign [spice::run $folder $name "$title\n.include $header\n.include $netlist\n$start$circuit$control\n"] verdict output
-    if {$verdict eq "stopped"} {
-        spice::fail "block run $name stopped at $output s ($name.log)"
-    }
-    if {$verdict ne "ok"} {
-        spice::fail "block run $name failed: $output"
-    }
-    if {[spice::fell_back $output]} {
-        spice::fail "an operating point of block run $name fell back to a transient one ($name.log)"
-    }
-    return $output
+    return [spice::run_whole $folder $name "$title\n.include $header\n.include $netlist\n$start$circuit$control\n" "block run $name"]
 }
 
 # A held deck, every .op started from its own settled transient

@@ -32,16 +32,7 @@ spice::settled_start $folder $header $netlist $option(-settle) $option(-start) $
 # The deck at the header's setting
 lassign [spice::read_deck $option(-deck)] title circuit control
 set text "$title\n.include $header\n.include $netlist\n.include [file join $folder start.inc]\n$circuit$control\n"
-lassign [spice::run $folder deck $text] verdict output
-if {$verdict eq "stopped"} {
-    spice::fail "the deck stopped at $output s, before its end (deck.log)"
-}
-if {$verdict ne "ok"} {
-    spice::fail "the deck failed: $output"
-}
-if {[spice::fell_back $output]} {
-    spice::fail "an operating point of the deck fell back to a transient one (deck.log)"
-}
+set output [spice::run_whole $folder deck $text "the deck"]
 puts "preamp_start: figures from deck.log"
 spice::print_figures $output
 spice::run_post $option(-post)

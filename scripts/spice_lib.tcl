@@ -361,6 +361,22 @@ proc spice::fell_back {output} {
     return [regexp {Transient op started} $output]
 }
 
+# One run that must reach its end from a defined operating point; what names
+# the run in a failure. Returns the log's text.
+proc spice::run_whole {folder name text what} {
+    lassign [run $folder $name $text] verdict output
+    if {$verdict eq "stopped"} {
+        fail "$what stopped at $output s ($name.log)"
+    }
+    if {$verdict ne "ok"} {
+        fail "$what failed: $output"
+    }
+    if {[fell_back $output]} {
+        fail "an operating point of $what fell back to a transient one ($name.log)"
+    }
+    return $output
+}
+
 # Held start
 # A held deck runs a clocked transient, reads its floating nodes at one time
 # (meas tran ... at=TIME), holds them and takes .op, .ac or .noise there.
@@ -401,16 +417,7 @@ proc spice::held_start {folder header netlist deck {name deck}} {
     set times [format "%.9g %.9g %.9g %.9g" $step $at [expr {$at - 10 * $step}] $step]
     set text "$title\n.include $header\n.include $netlist\n$circuit"
     append text ".control\ntran $times\nset filetype=ascii\nwrite $settle.raw\n.endc\n.end\n"
-    lassign [run $folder $settle $text] verdict output
-    if {$verdict eq "stopped"} {
-        fail "the transient of $deck stopped at $output s ($settle.log)"
-    }
-    if {$verdict ne "ok"} {
-        fail "the transient of $deck failed: $output"
-    }
-    if {[fell_back $output]} {
-        fail "an operating point fell back to a transient one in $settle.log"
-    }
+    run_whole $folder $settle $text "the transient of $deck"
 
     set raw [file join $folder $settle.raw]
     set start "* held levels of $deck at $at s\n"
@@ -428,16 +435,7 @@ proc spice::held_start {folder header netlist deck {name deck}} {
     puts "$tool: $used nodesets from the transient of $deck at $at s"
 
     set text "$title\n.include $header\n.include $netlist\n.include $include\n$circuit$control\n"
-    lassign [run $folder $name $text] verdict output
-    if {$verdict eq "stopped"} {
-        fail "$deck stopped at $output s ($name.log)"
-    }
-    if {$verdict ne "ok"} {
-        fail "$deck failed: $output"
-    }
-    if {[fell_back $output]} {
-        fail "an operating point fell back to a transient one in $name.log"
-    }
+    run_whole $folder $name $text $deck
     return [file join $folder $name.log]
 }
 
