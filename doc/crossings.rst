@@ -519,7 +519,8 @@ corner. ff_cold is the tightest, with a gap of 6.19 ns and a lead of 5.90 ns
 The test bench reads the same figures from its own phases, 20 to 40 us into
 the whole channel at vtest = 0 V (``signoff sim signoff/channel.toml test
 --corner C --samples 0 --at vtest=0.0 -j 1`` at 88fe7b9 and 3bcc99b, with
-the same cell):
+the cell with 75 fF lead stages), and once at tt with 200 fF (``--at
+vtest=0.2`` at eeb100c, which also ran the model stage):
 
 ========  =============  =============  ===========  ==========================
 Corner    nonoverlap_ns  p1e_lead_ns    density_err  Run
@@ -527,4 +528,6 @@ Corner    nonoverlap_ns  p1e_lead_ns    density_err  Run
 tt        10.133         4.833          0            fast setting, 17.7 CPU min
 ss_cold   15.009         6.551          0            tight retry after a stop
                                                      at 5.93 us, 29.0 CPU min
+tt 200 fF 10.146         9.836          0            fast setting, 16.0 min
+                                                     and 1.2 min of model stage
 ========  =============  =============  ===========  ==========================
