@@ -522,12 +522,12 @@ the whole channel at vtest = 0 V (``signoff sim signoff/channel.toml test
 the cell with 75 fF lead stages), and once at tt with 200 fF (``--at
 vtest=0.2`` at eeb100c, which also ran the model stage):
 
-========  =============  =============  ===========  ==========================
-Corner    nonoverlap_ns  p1e_lead_ns    density_err  Run
-========  =============  =============  ===========  ==========================
-tt        10.133         4.833          0            fast setting, 17.7 CPU min
-ss_cold   15.009         6.551          0            tight retry after a stop
-                                                     at 5.93 us, 29.0 CPU min
-tt 200 fF 10.146         9.836          0            fast setting, 16.0 min
-                                                     and 1.2 min of model stage
-========  =============  =============  ===========  ==========================
+==========  =============  =============  ===========  ==========================
+Corner      nonoverlap_ns  p1e_lead_ns    density_err  Run
+==========  =============  =============  ===========  ==========================
+tt          10.133         4.833          0            fast setting, 17.7 CPU min
+ss_cold     15.009         6.551          0            tight retry after a stop
+                                                       at 5.93 us, 29.0 CPU min
+tt, 200 fF  10.146         9.836          0            fast setting, 16.0 min
+                                                       and 1.2 min of model stage
+==========  =============  =============  ===========  ==========================
