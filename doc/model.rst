@@ -383,10 +383,10 @@ difference-equation estimate of 0.27 V.
 Cs1 at 0.25 pF with Ci1 at 3 pF also cuts integrator 1's gain from 1/2 to
 1/12 and changes the loop, so the run with both capacitors divided by 6 is
 the one that shows kT/C alone: six times the noise, 7.8 dB, takes the kT/C
-term from 83.7 to 75.9 dB. The architecture's budget counts the first
-integrator's kT/C as 8kT/(Cs1 OSR), twice the model's 4kT/(Cs1 OSR), which
-counts kT/C on each side in each phase and takes the OTA's own thermal
-noise separately from its density.
+term from 83.7 to 75.9 dB. A hand budget of 8kT/(Cs1 OSR) for the first
+integrator is twice the model's 4kT/(Cs1 OSR), because it folds the OTA's
+thermal noise into the kT/C term. The model counts kT/C on each side in each
+phase and takes OTA1's thermal noise separately, from its density.
 
 An sndr run took 5.4 to 6.6 s and a channel run 8.6 to 10.2 s of one core,
 two at a time on this machine; a test-mode run takes under 0.1 s and

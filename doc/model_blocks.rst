@@ -151,10 +151,12 @@ The loop crossover of ``int1_loop`` over ``ota1_gbw_mhz`` gives a feedback
 factor near 0.64, and 1/(2 pi x crossover) is 25 ns at tt against 22.7 ns for
 ``ota1_tau_ns``, so the small-signal figures agree with each other. The DC
 gain of both OTAs is 51 to 55 dB, which leaves a static integrator error of
-about 0.4% at beta 0.64. Both OTAs slew well above the 3 V/us of the plan.
+about 0.4% at beta 0.64. Both OTAs slew well above the 3 V/us that a
+0.1% step in the 450 ns integrating phase needs.
 OTA1's 1/f coefficient integrates to K ln 40 = 6.2e-10 V^2 over 100 Hz to
-4 kHz at ff_hot (25 uVrms, 23 uVrms at tt), over the 15 uVrms that the plan
-budgets for OTA1's input 1/f noise. The plan expected about 1.75e-10 V^2 from
-input devices of 16 um^2, and the measured density also carries the PMOS
-loads' flicker noise. Whether that costs SNDR is for the model to show. The comparator's offset is under 0.1 mV without mismatch, as a
+4 kHz at ff_hot (25 uVrms, 23 uVrms at tt), over the 15 uVrms that the
+modulator's noise budget gives OTA1's input 1/f noise. Input devices of
+16 um^2 alone would give about 1.75e-10 V^2, and the measured density also
+carries the PMOS loads' flicker noise. The model bench still reads 73.69 dB
+of SNDR at ff_hot with it (``doc/model.rst``). The comparator's offset is under 0.1 mV without mismatch, as a
 symmetric StrongARM should be.
