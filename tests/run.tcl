@@ -420,8 +420,9 @@ proc runner_case {name stub_case arguments expect_status present absent} {
 }
 set runner_args {-deck tests/cases/stub_deck.sp -fast "method=gear reltol=1e-3" -ngspice tests/cases/stub_ngspice.sh -post tests/cases/stub_post.tcl}
 runner_case runner_fast ok $runner_args 0 {{fast_figure 1} {post_figure 4}} {tight_figure measured}
-runner_case runner_stop_retry stop $runner_args 0 {{tight_figure 2} {post_figure 4}} {fast_figure}
-runner_case runner_stop_both stopboth $runner_args 1 {} {fast_figure tight_figure post_figure}
+runner_case runner_stop_retry stop $runner_args 0 {{retry_figure 3} {post_figure 4}} {fast_figure tight_figure}
+runner_case runner_stop_twice stoptwice $runner_args 0 {{tight_figure 2} {post_figure 4}} {fast_figure retry_figure}
+runner_case runner_stop_all stopall $runner_args 1 {} {fast_figure retry_figure tight_figure post_figure}
 runner_case runner_error error $runner_args 1 {} {fast_figure tight_figure post_figure}
 runner_case runner_error_exit_zero quiet $runner_args 1 {} {fast_figure tight_figure post_figure}
 runner_case runner_post_fails norecord $runner_args 1 {} {post_figure}
@@ -431,24 +432,27 @@ runner_case runner_missing_header ok $runner_args 1 {} {fast_figure tight_figure
 runner_case runner_missing_deck ok {-deck tests/cases/no_deck.sp -fast "reltol=1e-3" -ngspice tests/cases/stub_ngspice.sh} 1 {} {fast_figure tight_figure}
 runner_case runner_bad_setting ok {-deck tests/cases/stub_deck.sp -fast "reltol=1e-3\n.include x" -ngspice tests/cases/stub_ngspice.sh} 1 {} {fast_figure tight_figure}
 runner_case runner_unknown_option ok {-deck tests/cases/stub_deck.sp -fast "reltol=1e-3" -speed high -ngspice tests/cases/stub_ngspice.sh} 1 {} {fast_figure tight_figure}
-proc runner_tight_only {} {
-    # a stop leaves both decks, the fast one with its setting and the
-    # included file's $ROOT resolved
-    set folder [file join $::scratch runner_stop_retry]
-    set fast [file join $folder fast.sp]
-    set tight [file join $folder tight.sp]
-    set ok [expr {[file exists $fast] && [file exists $tight]}]
-    if {$ok} {
-        set handle [open $fast r]; set text [read $handle]; close $handle
-        set ok [regexp -line {^\.option method=gear reltol=1e-3$} $text]
-        set ok [expr {$ok && [string first "sim_args=\[\"$::root/build/rtl/prodtest\"\]" $text] >= 0}]
-        set ok [expr {$ok && [string first {$ROOT} $text] < 0}]
-        set handle [open $tight r]; set text [read $handle]; close $handle
-        set ok [expr {$ok && ![regexp -line {^\.option method=gear reltol=1e-3$} $text]}]
+proc runner_decks {} {
+    # two stops leave three decks: the fast one with its setting and the
+    # included file's $ROOT resolved, the retry at the default retry setting,
+    # and the tight one with no setting of its own
+    set folder [file join $::scratch runner_stop_twice]
+    foreach name {fast retry tight} {
+        set path [file join $folder $name.sp]
+        if {![file exists $path]} {
+            result runner_decks 0 "no $name.sp in $folder"
+            return
+        }
+        set handle [open $path r]; set text($name) [read $handle]; close $handle
     }
-    result runner_decks $ok "fast.sp and tight.sp in $folder"
+    set ok [regexp -line {^\.option method=gear reltol=1e-3$} $text(fast)]
+    set ok [expr {$ok && [string first "sim_args=\[\"$::root/build/rtl/prodtest\"\]" $text(fast)] >= 0}]
+    set ok [expr {$ok && [string first {$ROOT} $text(fast)] < 0}]
+    set ok [expr {$ok && [regexp -line {^\.option method=gear reltol=1e-4 xtrtol=5$} $text(retry)]}]
+    set ok [expr {$ok && ![regexp -line {^\.option } $text(tight)]}]
+    result runner_decks $ok "fast.sp, retry.sp and tight.sp in $folder"
 }
-runner_tight_only
+runner_decks
 
 # without -fast the runner uses its own fast setting
 runner_case runner_default_fast ok {-deck tests/cases/stub_deck.sp -ngspice tests/cases/stub_ngspice.sh} 0 {{fast_figure 1}} {tight_figure}

@@ -1,23 +1,21 @@
 #!/bin/sh
 # Stand-in for ngspice in the tests of scripts/channel_tran.tcl. It is called
-# as "stub_ngspice.sh -b DECK" and answers as STUB_CASE says: a run whose deck
-# carries the fast setting ("* setting of this run") prints fast_figure = 1,
-# one without it prints tight_figure = 2, and either may stop, fail or
-# write its record.
+# as "stub_ngspice.sh -b DECK" and answers as STUB_CASE says. The deck's
+# setting line ("* setting of this run: fast" or "retry") names its run, a
+# deck without one is the tight run, and each prints its own figure
+# (fast_figure = 1, retry_figure = 3, tight_figure = 2), or may stop, fail
+# or write its record.
 deck=$2
 if [ ! -r "$deck" ]; then
     echo "stub: no deck $deck"
     exit 1
 fi
-if grep -q '^\* setting of this run' "$deck"; then
-    setting=fast
-else
-    setting=tight
-fi
+setting=$(sed -n 's/^\* setting of this run: \(.*\)$/\1/p' "$deck")
+[ -n "$setting" ] || setting=tight
 grep -q '^\.include .*header' "$deck" || { echo "stub: the deck does not include the header"; exit 1; }
 grep -q '^\.include .*cells' "$deck" || { echo "stub: the deck does not include the cells"; exit 1; }
 case "$STUB_CASE:$setting" in
-    stop:fast|stopboth:*)
+    stop:fast|stoptwice:fast|stoptwice:retry|stopall:*)
         echo "doAnalyses: TRAN:  Timestep too small; time = 1.5e-05, timestep = 2.5e-20: cause unrecorded."
         echo "tran simulation(s) aborted"
         echo "test: transient stopped at 1.5E-05 s"
@@ -38,7 +36,11 @@ case "$STUB_CASE:$setting" in
         echo "fast_figure = 1"
         exit 0 ;;
 esac
-echo "${setting}_figure = $( [ $setting = fast ] && echo 1 || echo 2 )"
+case $setting in
+    fast) echo "fast_figure = 1" ;;
+    retry) echo "retry_figure = 3" ;;
+    *) echo "tight_figure = 2" ;;
+esac
 echo "measured  =  3.5e-04 from= 2.0e-05 to= 5.6e-04"
 [ "$STUB_CASE" = norecord ] || echo "1.0e-9 0.6 1.0e-9 0.2" > record.txt
 exit 0
