@@ -20,6 +20,12 @@ the PSP model at a Newton iterate of a long step, from which ngspice does
 not recover (``doc/failures/xspice_trtol.rst``). Every setting looser than
 the fast one stopped most whole runs, so we use none of them.
 
+Since commit 9891806 a stopped run first runs again at ``xtrtol 5``, and only
+a second stop sends it to the tight setting. In the whole CI run of e747fc1,
+with clockgen's lead stages at 200 fF, 7 of the 22 channel runs stopped at
+the fast setting and went straight to the tight one, about twice the CPU time
+each (``doc/failures/channel_stops_lead.rst``).
+
 The fast setting was checked against the tight one on the same circuit
 (commit c11ec76, before the OTA's common-mode fix):
 
@@ -139,19 +145,20 @@ made at commit 3bcc99b, one after the other, with no other run of ours on the
 machine (load average under 2):
 
 ==========================================  ============  ============
-``make clockgen-speed CLOCKGEN_NEW_COMMIT``  CPU seconds   Time points
+Run (``CLOCKGEN_NEW_COMMIT``), cell          CPU seconds   Time points
 ==========================================  ============  ============
-=64c2b44, cell of ae3aec1                    97.5          10259
-=64c2b44, attempt 1                          86.8          9884
-=6d236a6, cell of ae3aec1                    103.4         10259
-=6d236a6, attempt 2                          85.5          9044
+64c2b44, cell of ae3aec1                     97.5          10259
+64c2b44, attempt 1                           86.8          9884
+6d236a6, cell of ae3aec1                     103.4         10259
+6d236a6, attempt 2                           85.5          9044
 ==========================================  ============  ============
 
 Attempt 1 saves 11% of the CPU time and attempt 2 saves 17%, where we had aimed
 for a fifth. Earlier runs of each attempt, with its cell in the working tree,
 gave 12% and 16%. The old cell's own time moves by 6% between the two runs,
-so only the ratio within a run counts. cells/clockgen.spice stays the cell of
-ae3aec1, and ``doc/failures/clockgen_edges.rst`` gives the reason.
+so only the ratio within a run counts. cells/clockgen.spice keeps the
+structure of ae3aec1, with 200 fF in place of 75 fF on its two lead stages
+for the p1e lead (``doc/failures/clockgen_edges.rst``).
 
 THD record
 ----------
