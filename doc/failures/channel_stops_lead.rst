@@ -29,7 +29,7 @@ The stops are the NaN of the PSP model at a Newton iterate of a long step
 (``doc/failures/xspice_trtol.rst``). The ff_hot stop is set by the circuit:
 the first 3 us of that test deck, run alone in ngspice from the files that
 signoff wrote, stopped at 2.00481 us again with the 200 fF lead stages, and
-ran through with 75, 150, 160, 215 and 250 fF (cells of 10 to 13 um). So the
+reached 3 us with 75, 150, 165, 215 and 255 fF (7 um and 10 to 13 um squares). So the
 new lead timing put one Newton step of that corner on the NaN. The record
 run at ss_cold did not stop when its deck was run again from a copy of its
 folder (60 s, past 0.4 us), so not every stop repeats.
