@@ -392,6 +392,82 @@ An sndr run took 5.4 to 6.6 s and a channel run 8.6 to 10.2 s of one core,
 two at a time on this machine; a test-mode run takes under 0.1 s and
 ``scripts/sndr.tcl`` under 1 s.
 
+Figures at the corners
+----------------------
+The model bench (``signoff sim signoff/channel.toml model --corner
+tt,ss_cold,ff_hot --samples 0``, ``scripts/model.tcl -mode sndr``) runs the
+block runs of ``doc/model_blocks.rst`` at each corner, passes their figures
+to the model with seed 1, and measures 65536 clocks. The table holds the
+parameters and figures of that bench at 1a4e084 (``build/m1``).
+
+.. list-table:: Model bench at the three corners
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cs1_pf, ci1_pf
+     - 1.498, 2.996
+     - 1.647, 3.294
+     - 1.349, 2.698
+   * - cs2_pf, ci2_pf
+     - 0.250, 0.500
+     - 0.275, 0.550
+     - 0.225, 0.451
+   * - ota1_a0_db, ota1_gbw_mhz
+     - 52.79, 9.94
+     - 54.34, 9.51
+     - 51.76, 10.28
+   * - ota1_white_nv, ota1_flicker_v2
+     - 20.95, 1.40e-10
+     - 18.59, 1.19e-10
+     - 24.07, 1.68e-10
+   * - ota1_slew_vus, ota1_tau_ns
+     - 34.3, 22.7
+     - 28.0, 29.2
+     - 42.1, 20.0
+   * - ota2_a0_db, ota2_gbw_mhz
+     - 52.46, 12.45
+     - 54.79, 11.67
+     - 51.14, 13.02
+   * - ota2_slew_vus, ota2_tau_ns
+     - 18.8, 19.0
+     - 13.5, 22.5
+     - 22.0, 17.2
+   * - cmp_offset_mv
+     - 0
+     - -0.05
+     - 0
+   * - pre_gain_db, pre_flow_hz, pre_fhigh_khz
+     - 45.82, 12.43, 44.31
+     - 45.72, 3.33, 36.33
+     - 45.64, 26.94, 55.47
+   * - pre_white_nv, pre_flicker_v2
+     - 12.43, 3.46e-12
+     - 12.53, 2.42e-12
+     - 12.29, 5.61e-12
+   * - sndr_db at -6 dBFS (model_sndr, at least 70)
+     - 74.49
+     - 75.18
+     - 73.69
+   * - channel_sndr_db at 1 mV (stretch, at least 44)
+     - 46.22
+     - 47.66
+     - 44.26
+
+The modulator SNDR misses the stretch row's 76 dB at every corner. OTA1's
+1/f noise is the largest term: its coefficient of 1.4e-10 to 1.7e-10 V2 puts
+about 6e-10 V2 in the band, 75 dB under the tone, against 84 dB for kT/C.
+
+In the test bench the model runs in test mode after each corner run, with the
+same block runs but without the preamp's, and ``scripts/count_diff.tcl``
+compares its serial count with the transistors'. At tt and vtest = 0.2 V both
+counted 192 (``signoff sim signoff/channel.toml test --corner tt --samples 0
+--at vtest=0.2`` at eeb100c). The model stage of one run takes about 70 s
+and runs in the corner runs only; a mismatch sample's log says that it
+skipped it.
+
 What the model leaves out
 -------------------------
 Parasitic capacitance at the summing nodes (beta uses Cs and Ci alone),
