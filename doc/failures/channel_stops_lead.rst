@@ -16,8 +16,8 @@ Run                                   Stopped at
 test, ff_hot, vtest -0.2, 0 and 0.2   2.00481 us, all three
 test, ss_cold, vtest -0.2             255.9 us
 test, ss_cold, vtest 0                68.4 us
-test, tt, mismatch sample 2           262.7 us
-record, ss_cold                       0.386 us
+test, tt, mismatch sample 2           0.386 us
+record, ss_cold                       262.7 us
 ====================================  ================
 
 The run was stopped by hand 55 minutes in, with 8 of the 10 mismatch samples
@@ -30,9 +30,9 @@ The stops are the NaN of the PSP model at a Newton iterate of a long step
 the first 3 us of that test deck, run alone in ngspice from the files that
 signoff wrote, stopped at 2.00481 us again with the 200 fF lead stages, and
 reached 3 us with 75, 150, 165, 215 and 255 fF (7 um and 10 to 13 um squares). So the
-new lead timing put one Newton step of that corner on the NaN. The record
-run at ss_cold did not stop when its deck was run again from a copy of its
-folder (60 s, past 0.4 us), so not every stop repeats.
+new lead timing put one Newton step of that corner on the NaN. The next whole
+CI run (d28b71f) stopped the same seven runs at the same times, so a stop is
+fixed by the circuit, the corner and the setting.
 
 Fix
 ---
@@ -43,3 +43,9 @@ setting. The ff_hot deck above ran its first 3 us through at ``xtrtol 5`` and
 at ``xtrtol 6``. The retry changes the step sequence while it keeps most of
 the fast setting's saving, and the first run that reaches its end makes the
 figures. ``tests/run.tcl`` holds stub cases for one stop, two stops and three.
+
+In the whole CI run of d28b71f all seven stopped runs ended at ``xtrtol 5``
+with no second stop. A stopped test run took 19.1 to 34.5 minutes in all
+(ss_cold at vtest -0.2 is the longest, with 256 us lost before its retry),
+and record at ss_cold 51 minutes, against 17 to 19.5 and 34 for the runs
+that did not stop (``doc/ci_time.rst``).
