@@ -263,18 +263,88 @@ time, so the deck stays at gear.
 Latest whole run
 ----------------
 
+``.ci/run`` on a clean clone of d28b71f with ``../shared`` beside it, on 8
+cores and an otherwise idle machine, took 80.6 minutes (4837 s, 15:00 to
+16:21), exit 0. That is 37 s over the 80 minutes that a run must stay
+within, and the lost time is in the stopped runs below. make test passed
+191 of 191; ``signoff run signoff/channel.toml`` took 4777 s (spec 4660 s,
+then both faults in 117 s) and ended SIGNOFF OPEN with 21 of 27 rows met
+and both faults caught; ``signoff run signoff/preamp_core.toml`` took 23 s
+and ended SIGNOFF PASS. The runs add up to 569 CPU minutes. The times are
+from the first and last file written in each run's folder.
+
+.. list-table:: Runs of that ``signoff run signoff/channel.toml``
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+     - Sum (min)
+     - From, to (min into the CI run)
+   * - test
+     - 9 corner runs and 10 mismatch samples
+     - 17.0 to 19.5 at the fast setting, with 68 to 78 s of model stage in
+       the corner runs; the three ff_hot runs (stopped at 2.0 us), ss_cold at
+       vtest -0.2 (256 us) and 0 (68 us) and mismatch sample 2 at vtest -0.2
+       (0.4 us) ran again at ``xtrtol 5``, 19.1 to 34.5 in all
+     - 376.6
+     - 4.2, 78.3
+   * - record
+     - 3
+     - 34 at tt and ff_hot; ss_cold stopped at 263 us and ran again at
+       ``xtrtol 5``, 51 in all
+     - 119.3
+     - 1.0, 52.0
+   * - preamp_thd
+     - 3
+     - 16.9 to 18.6
+     - 53.4
+     - 0.7, 19.3
+   * - model
+     - 3
+     - 1.7 to 1.9
+     - 5.3
+     - 61.3, 64.9
+   * - preamp_ac
+     - 3 corner runs and 20 mismatch samples at tt
+     - 0.1 to 0.3
+     - 4.9
+     - 0.7, 67.8
+   * - bias_startup
+     - 9
+     - 0.1 to 1.0
+     - 3.3
+     - 2.8, 5.0
+   * - int1_loop
+     - 3
+     - 1.0 to 1.1, with the held start's transient
+     - 3.1
+     - 1.0, 3.1
+   * - preamp_powerup
+     - 3
+     - 0.3 to 0.8
+     - 1.7
+     - 64.6, 65.9
+   * - int2_loop, preamp_loop, preamp_noise
+     - 3 each
+     - 0.1 to 0.3
+     - 0.6 each
+     - under 3.1
+
+The critical path is the last wave of test mismatch samples, which started
+51 to 60 minutes in, and the two faults after them. The seven stopped runs
+cost about 60 CPU minutes more than they would have at the fast setting,
+and the model adds 11 minutes in the test runs, 5 in its own bench and
+about 5 in its fault.
+
+Run of 9d43966
+--------------
+
 ``.ci/run`` on a clean clone of 9d43966 (the cells, layout and benches of
-204ee0a, docs after it) with ``../shared`` beside it, on 8 cores, took
-73.8 minutes (4425 s, 10:21 to 11:35),
-exit 0. make test passed 112 of 112; ``signoff run signoff/channel.toml``
-took 4383 s and ended SIGNOFF OPEN with 17 of 25 rows met and the planted
-fault caught; ``signoff run signoff/preamp_core.toml`` took 24 s and ended
-SIGNOFF PASS. The runs add up to 536 CPU minutes: test 356.9 (16.4 to 18.x
-at the fast setting, ss_cold at vtest 0 again repeated at the tight one,
-29.2 in all, last run ended 72.8 minutes in), record 109.6 (35.8 to 37.4),
-preamp_thd 55.3 (17.6 to 19.3), preamp_ac with its 20 samples 4.5,
-bias_startup 3.7, int1_loop 2.8, preamp_powerup 1.7, the rest under 1 each.
-The critical path is again the last wave of test runs.
+204ee0a, docs after it) took 73.8 minutes (4425 s), exit 0, with make test
+at 112 of 112, 17 of 25 rows met and the planted fault caught. Its runs
+added up to 536 CPU minutes: test 356.9 (one run repeated at the tight
+setting, 29.2 in all), record 109.6, preamp_thd 55.3.
 
 Run of 204ee0a
 --------------
