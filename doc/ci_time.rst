@@ -333,7 +333,7 @@ from the first and last file written in each run's folder.
 
 The critical path is the last wave of test mismatch samples, which started
 51 to 60 minutes in, and the two faults after them. The seven stopped runs
-cost about 60 CPU minutes more than they would have at the fast setting,
+cost about 50 CPU minutes more than they would have at the fast setting,
 and the model adds 11 minutes in the test runs, 5 in its own bench and
 about 5 in its fault.
 
