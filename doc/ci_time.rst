@@ -265,7 +265,7 @@ Latest whole run
 
 ``.ci/run`` on a clean clone of d28b71f with ``../shared`` beside it, on 8
 cores and an otherwise idle machine, took 80.6 minutes (4837 s, 15:00 to
-16:21), exit 0. That is 37 s over the 80 minutes that a run must stay
+16:21), exit 0. That is 37 s over the 80 minutes that we keep a run
 within, and the lost time is in the stopped runs below. make test passed
 191 of 191; ``signoff run signoff/channel.toml`` took 4777 s (spec 4660 s,
 then both faults in 117 s) and ended SIGNOFF OPEN with 21 of 27 rows met

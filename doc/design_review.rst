@@ -233,13 +233,17 @@ finding stands on ``signoff/pending``.
      - Partly fixed. The stops of the looser settings are a NaN from the
        PSP model at a Newton iterate, which ngspice cannot leave
        (``doc/failures/xspice_trtol.rst``). test and record run at
-       ``xtrtol 7`` (about half the time points) and repeat at the tight
-       setting only after a stop (``scripts/channel_tran.tcl``), and the
+       ``xtrtol 7`` (about half the time points) and repeat at ``xtrtol 5``
+       after a stop and at the tight setting after a second one
+       (``scripts/channel_tran.tcl``), and the
        THD record is half as long and runs on bench phases (R21). The
        whole CI run of 204ee0a, the first with the extracted core in every
-       channel run, took 73 minutes (5a0012f on the schematic, 66),
-       inside the 90-minute bound but over the 30-minute aim, and no
-       cheaper setting that we tried runs without stops
+       channel run, took 73 minutes (5a0012f on the schematic, 66). With
+       the model stage, the model bench and its fault, the run of d28b71f
+       took 80.6 minutes, 37 s over the 80 minutes that we keep a run
+       within, because seven channel runs stopped at the fast setting and
+       ran again at ``xtrtol 5`` (``doc/failures/channel_stops_lead.rst``).
+       No cheaper setting that we tried runs without stops
        (``doc/ci_time.rst``).
      - CI's recorded wall time in ``doc/ci_time.rst``; listed on
        ``signoff/pending``.
@@ -358,7 +362,9 @@ finding stands on ``signoff/pending``.
        test run, under the fifth that a new cell had to save, so the cell
        kept its structure (R21). The model stage adds about 70 s to each
        corner run of test, and the model bench about 95 s a corner.
-     - The CPU table of each whole run in ``doc/ci_time.rst``; ci-time on
+     - The CPU table of each whole run in ``doc/ci_time.rst``: the run of
+       d28b71f took 569 CPU minutes and 80.6 minutes on 8 cores, with about
+       21 CPU minutes of model and about 50 of stopped runs. ci-time stays on
        ``signoff/pending`` while a run takes over 30 minutes.
    * - W1
      - Input noise at ff_hot is 4.97 uVrms against 4. The reviewer's kit runs
