@@ -281,9 +281,11 @@ finding stands on ``signoff/pending``.
        (``scripts/model.tcl -mode test``), and prints count_diff, the
        difference of the two serial counts (``scripts/count_diff.tcl``).
        model_counts reads those very runs.
-     - model_counts at every corner and vtest; the count comparison by the
-       count_diff cases of ``tests/run.tcl`` (counts in both orders, a
-       missing, empty or garbled model count, a missing record).
+     - model_counts at every corner and vtest: at most 1 count in the CI
+       run of d28b71f (127 against 128 at ss_cold, vtest 0); the count
+       comparison by the count_diff cases of ``tests/run.tcl`` (counts in
+       both orders, a missing, empty or garbled model count, a missing
+       record).
    * - R21
      - clockgen sets half the cost of a channel run, and preamp_thd carried
        it.
@@ -337,7 +339,8 @@ finding stands on ``signoff/pending``.
        and 9.77 ns at tt (``doc/crossings.rst``,
        ``doc/failures/clockgen_edges.rst``).
      - The own rows clock_nonoverlap and clock_p1e_lead (at least 5 ns) on
-       every test run at every corner; the timing sweep at the crossings,
+       every test run at every corner: 7.91 and 7.55 ns at worst, both at
+       ff_hot, in the CI run of d28b71f; the timing sweep at the crossings,
        outside CI; the clock cases of ``tests/run.tcl``.
    * - R25
      - The model's block runs hold switched-capacitor nodes, whose operating
@@ -350,9 +353,12 @@ finding stands on ``signoff/pending``.
        a transient of their own. density_err and the clock figures are
        printed before the model stage, which runs in the corner runs only;
        a mismatch sample's log says that it skipped the stage.
-     - test_density, clock_p1e_lead and model_counts at every corner; the
-       fallback cases of ``tests/run.tcl`` for the held start, the channel
-       runner and the preamp runner.
+     - test_density, clock_p1e_lead and model_counts at every corner; in
+       the CI run of d28b71f no log held a transient operating point, every
+       corner run printed density_err before its model stage, and each
+       mismatch sample's log says that it skipped the stage. The fallback
+       cases of ``tests/run.tcl`` for the held start, the channel runner and
+       the preamp runner.
    * - R26
      - Counted term by term, the model, the faults and the extracted core
        bring CI to about 93 minutes, and only a clockgen with fewer events
