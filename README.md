@@ -25,7 +25,7 @@ hand-written SPICE subcircuit on the kit's devices.
 ## Results
 
 All figures below come from one whole CI run (`.ci/run` on a clean clone of
-commit 204ee0a, with `../shared` beside it). preamp_core, with preamp_ota
+commit d28b71f, with `../shared` beside it). preamp_core, with preamp_ota
 and bias, is drawn by `layout/preamp_core.tcl` (1035.38 um x 507.15 um,
 525,093 um2, 169,435 um2 of MIM) and every channel run takes its extracted
 netlist, capacitance only, with the fingers of each transistor merged
@@ -34,12 +34,14 @@ ota, comparator, clockgen) are not drawn and run as schematics with
 junction areas and estimated wire loads. signoff therefore reports each
 channel row as "met on the schematic", and its notes name the cells that
 ran from their SPICE netlist. In the table, "extracted core" means that the
-preamp core in that bench was the extracted one. The run ended
-`SIGNOFF OPEN`: everything that failed is on `signoff/pending`, and the
-channel is not signed off. preamp_settling and preamp_offset are rows of
-the project's own. `signoff run signoff/preamp_core.toml` in the same run
-ended `SIGNOFF PASS` (DRC with the recommended rules, LVS, extraction, the
-own row core_gain at 45.82, 45.72 and 45.64 dB, and the layout fault).
+preamp core in that bench was the extracted one, and "model" that the
+figure comes from the real-number model with parameters from block runs at
+the same corner (`doc/model.rst`). The run ended `SIGNOFF OPEN`: everything
+that failed is on `signoff/pending`, and the channel is not signed off.
+Rows marked "own row" are the project's own. `signoff run
+signoff/preamp_core.toml` in the same run ended `SIGNOFF PASS` (DRC with
+the recommended rules, LVS, extraction, the own row core_gain at 45.82,
+45.72 and 45.64 dB, and the layout fault).
 
 ![preamp_core layout](doc/preamp_core_layout.png)
 
@@ -49,11 +51,11 @@ own row core_gain at 45.82, 45.72 and 45.64 dB, and the layout fault).
 | preamp_bandwidth (kHz) | at least 8 | 44.3 | 36.3 | 55.5 | extracted core | met |
 | preamp_highpass (Hz) | at most 100 | 12.4 | 3.3 | 26.9 | extracted core | met |
 | preamp_noise (uVrms) | at most 4 | 3.66 | 3.09 | 4.61 | extracted core | missed at ff_hot |
-| preamp_thd (dB) | at most -60 | -66.3 | -67.3 | -81.8 | extracted core | met |
+| preamp_thd (dB) | at most -60 | -66.2 | -67.3 | -81.8 | extracted core | met |
 | preamp_phase_margin (deg) | at least 55 | 111.8 | 108.4 | 116.4 | extracted core | met |
-| channel_power (uW) | at most 220, tt | 157.4 | | | extracted core | met |
-| record_typical (tone_corr) | at least 0.9, tt | 0.9996 | | | extracted core | met |
-| record_corners (tone_corr) | at least 0.9 | 0.9996 | 0.9994 | 0.9998 | extracted core | met |
+| channel_power (uW) | at most 220, tt | 157.8 | | | extracted core | met |
+| record_typical (tone_corr) | at least 0.9, tt | 0.9997 | | | extracted core | met |
+| record_corners (tone_corr) | at least 0.9 | 0.9997 | 0.9994 | 0.9998 | extracted core | met |
 | int1_loop_margin (deg) | at least 60 | 84.6 | 87.6 | 82.1 | schematic (modulator) | met |
 | int1_cm_loop_margin (deg) | at least 45 | 114.5 | 100.6 | 114.3 | schematic (modulator) | met |
 | int2_loop_margin (deg) | at least 60 | 83.0 | 86.2 | 81.1 | schematic (modulator) | met |
@@ -61,24 +63,38 @@ own row core_gain at 45.82, 45.72 and 45.64 dB, and the layout fault).
 | bias_startup (us, worst of ramp_us 0, 1, 1000) | at most 20 | 0.97 | 1.20 | 1.02 | extracted core | met |
 | test_density (density_err, vtest -0.2, 0, 0.2) | at most 0.02 | 0 | 0 | 0 | extracted core | met |
 | test_density_mismatch (5 samples, vtest -0.2, 0.2) | at most 0.02 | at most 0.0039 | | | extracted core | met |
+| model_sndr (dB, -6 dBFS, 1 kHz, OSR 128) | at least 70 | 74.49 | 75.18 | 73.69 | model | met |
+| model_counts (counts, worst of vtest -0.2, 0, 0.2) | at most 3 | 0 | 1 | 0 | model against extracted core | met |
+| model_sndr_stretch (dB) | at least 76, stretch | 74.49 | 75.18 | 73.69 | model | missed, printed |
+| channel_sndr_stretch (dB, 1 mV at the electrode) | at least 44, stretch | 46.22 | 47.66 | 44.26 | model | met, printed |
 | preamp_settling (ms, own row) | at most 1000 | 245 | 862 | 107 | extracted core | met |
 | preamp_offset (mV, own row, 20 samples) | at most 35 | 18.4 | | | extracted core | met |
-| model_sndr, model_counts, logic and flow rows | | | | | | not built yet |
-| clock_nonoverlap, clock_p1e_lead (ns, own rows) | at least 5 | | | | schematic (clockgen) | added after this run; the timing sweep puts the p1e lead under 5 ns at tt and ff_hot (`doc/crossings.rst`) |
+| clock_nonoverlap (ns, own row) | at least 5 | 10.15 | 15.00 | 7.91 | schematic (clockgen) | met |
+| clock_p1e_lead (ns, own row) | at least 5 | 9.83 | 14.06 | 7.55 | schematic (clockgen) | met |
+| logic and flow rows | | | | | | not built yet |
+
+![Model output spectrum](doc/model_spectrum.png)
+
+The model's output spectrum at -6 dBFS and tt above was made by `make
+model-spectrum` (65536 clocks, seed 1). The model takes its parameters
+from block runs of the OTAs, the integrators, the comparator and the preamp
+at the run's own corner, and the same model runs in test mode after each
+corner run of the test bench, whose count it matches within one count. OTA1's
+1/f noise sets the modulator's SNDR, which misses the 76 dB stretch row at
+every corner (`doc/model.rst`, `doc/model_blocks.rst`).
 
 The own row preamp_offset runs at tt. The same 20 samples run by hand on
 the extracted core at ss_cold and ff_hot read at most 17.3 and 20.9 mV
-(`doc/design_review.rst`, R13). The planted circuit fault (three of the six
-feedback capacitor units left out of the schematic and the layout) was
-caught by preamp_gain, and the layout fault (one feedback unit's top plate
-left off its net) by LVS. The whole run took 73 minutes on 8 cores, inside
-the 90 minutes that a run must stay within but over the 30 minutes that CI
-aims at (`doc/ci_time.rst`). test and record run at a faster solver
-setting and repeat at the tight one after a "timestep too small" stop,
-which one of the 22 runs did in that run (test at ss_cold, vtest 0;
-`doc/failures/xspice_trtol.rst`). The crossings of the specification's
-ranges are in `doc/crossings.rst`; they were run on the schematic cells
-before the core was drawn.
+(`doc/design_review.rst`, R13). Both planted circuit faults were caught:
+three of the six feedback capacitor units left out of the schematic and the
+layout by preamp_gain (51.6 dB), and the second integrator's sampling plate
+copied into the first by model_sndr (66.7 to 67.1 dB). The layout fault
+(one feedback unit's top plate left off its net) was caught by LVS. The whole
+run took 80.6 minutes on 8 cores, over the 30 minutes that CI aims at
+(`doc/ci_time.rst`). test and record run at a faster solver setting and
+repeat at a slightly tighter one after a "timestep too small" stop, which
+seven of the 22 runs did in that run (`doc/failures/channel_stops_lead.rst`).
+The crossings of the specification's ranges are in `doc/crossings.rst`.
 
 ## Design notes
 
@@ -114,7 +130,8 @@ relies on the production-test reset.
 ## Getting started
 
 The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13,
-tclsh with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
+tclsh with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, gnuplot for
+the plots only, and
 `signoff`, the project's sign-off command, which is installed on the
 project's machines and is not part of this repository. Only the last line
 of `signoff run`, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that
@@ -143,6 +160,7 @@ core (`make layout extract`), runs `signoff run` on every configuration in
 | `make crossings` | each block's shortest bench at the crossing corners of `sweeps/crossings.toml`, outside CI |
 | `make crossings-channel` | the whole-channel test bench at chosen crossing corners, outside CI |
 | `make recovery` | the preamp's overload recovery after a 10 mV, 1 ms electrode step at tt, ss_cold and ff_hot, outside CI (`doc/preamp.rst`) |
+| `make model-spectrum` | runs the model bench at tt and redraws `doc/model_spectrum.png` with gnuplot, outside CI |
 | `make clockgen-speed` | CPU seconds and time points of the test deck's first 20 us with two clockgen cells side by side, outside CI (`doc/ci_time.rst`) |
 | `make layout` | draws preamp_core by `layout/preamp_core.tcl` into `build/layout/preamp_core.gds` (`doc/layout.rst`) |
 | `make extract` | extracts the drawn core with `signoff extract` into `build/magic/` and merges the fingers of each transistor into `build/merged/preamp_core.spice`, the netlist that every channel run takes |
