@@ -130,10 +130,10 @@ relies on the production-test reset.
 ## Getting started
 
 The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13,
-tclsh with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, gnuplot for
-the plots only, and
+tclsh with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command, which is installed on the
-project's machines and is not part of this repository. Only the last line
+project's machines and is not part of this repository. gnuplot is needed
+for the plots only. Only the last line
 of `signoff run`, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list `signoff/pending`.
 
