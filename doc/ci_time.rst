@@ -71,7 +71,7 @@ gear, reltol 1e-4, xtrtol 20           11030        89
 trap, reltol 1e-4, xtrtol 7            11370        105
 trap, reltol 1e-4, xtrtol 14           8260         72
 trap, reltol 2e-4, xtrtol 7            8305         69
-gear, reltol 2e-4, xtrtol 7            stopped at 3.0 us
+gear, reltol 2e-4, xtrtol 7            stopped      at 3.0 us
 =====================================  ===========  ============
 
 At the fast setting each accepted point takes 5.35 Newton iterations, 28%

@@ -493,24 +493,24 @@ ss_cold_high. The two lead stages then went from 75 fF to 200 fF each, and
 the second table is that cell (``build/ctl``, one run of all 13 corners with
 ``-j 4``, deck of 3bcc99b).
 
-============  ===========  ===========  =========  ===========  ===========  =========
-Corner        p1 to p2     p2 to p1     p1e lead   p1 to p2     p2 to p1     p1e lead
-              75 fF (ns)   75 fF (ns)   75 fF (ns) 200 fF (ns)  200 fF (ns)  200 fF (ns)
-============  ===========  ===========  =========  ===========  ===========  =========
-tt            10.06        10.18        4.79       10.07        10.18        9.77
-ss_cold       14.93        15.04        6.52       14.92        15.04        14.00
-ff_hot        7.84         7.94         3.77       7.85         7.93         7.51
-ss_hot        17.59        17.73        8.32       17.58        17.73        17.09
-ff_cold       6.19         6.27         2.91       6.19         6.27         5.90
-ff_hot_low    10.20        10.33        4.90       10.20        10.33        9.76
-ss_cold_high  9.98         10.08        4.68       9.98         10.08        9.67
-ss_cold_bcs   12.45        12.57        5.33       12.44        12.57        11.50
-ff_hot_wcs    9.44         9.54         4.55       9.45         9.53         9.10
-sf_hot_low    13.59        13.72        6.54       13.58        13.72        13.02
-fs_hot_low    13.12        13.26        6.29       13.12        13.26        12.88
-sf_cold_high  8.06         8.15         3.82       8.06         8.15         7.71
-fs_cold_high  7.65         7.74         3.60       7.66         7.74         7.44
-============  ===========  ===========  =========  ===========  ===========  =========
+============  ===========  ===========  ===========  ===========  ===========  ===========
+Corner        p1 to p2     p2 to p1     p1e lead     p1 to p2     p2 to p1     p1e lead
+              75 fF (ns)   75 fF (ns)   75 fF (ns)   200 fF (ns)  200 fF (ns)  200 fF (ns)
+============  ===========  ===========  ===========  ===========  ===========  ===========
+tt            10.06        10.18        4.79         10.07        10.18        9.77
+ss_cold       14.93        15.04        6.52         14.92        15.04        14.00
+ff_hot        7.84         7.94         3.77         7.85         7.93         7.51
+ss_hot        17.59        17.73        8.32         17.58        17.73        17.09
+ff_cold       6.19         6.27         2.91         6.19         6.27         5.90
+ff_hot_low    10.20        10.33        4.90         10.20        10.33        9.76
+ss_cold_high  9.98         10.08        4.68         9.98         10.08        9.67
+ss_cold_bcs   12.45        12.57        5.33         12.44        12.57        11.50
+ff_hot_wcs    9.44         9.54         4.55         9.45         9.53         9.10
+sf_hot_low    13.59        13.72        6.54         13.58        13.72        13.02
+fs_hot_low    13.12        13.26        6.29         13.12        13.26        12.88
+sf_cold_high  8.06         8.15         3.82         8.06         8.15         7.71
+fs_cold_high  7.65         7.74         3.60         7.66         7.74         7.44
+============  ===========  ===========  ===========  ===========  ===========  ===========
 
 With 200 fF on the lead stages every gap and the lead hold 5 ns at every
 corner. ff_cold is the tightest, with a gap of 6.19 ns and a lead of 5.90 ns

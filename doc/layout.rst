@@ -78,15 +78,15 @@ dummies floating), on a scratch configuration against the cells less their
 wire loads, gave these totals against the estimates that the schematic
 carried until the channel took the extracted core:
 
-==========  ===========  =================================  ==========
-Net         Total (fF)   Largest parts (fF)                 Estimate
-==========  ===========  =================================  ==========
-nnon        649          inp 189, tail 150, vss 86, ninv 45 30
-ninv        666          inn 189, tail 150, vss 89, nnon 45 30
-out         238          vss 134, vdd 67                    20
-x           254          vss 96, vpr 51, wl 46              10
-out1        about 160    inside preamp_ota (1)              10
-==========  ===========  =================================  ==========
+==========  ===========  ===================================  ==========
+Net         Total (fF)   Largest parts (fF)                   Estimate
+==========  ===========  ===================================  ==========
+nnon        649          inp 189, tail 150, vss 86, ninv 45  30
+ninv        666          inn 189, tail 150, vss 89, nnon 45  30
+out         238          vss 134, vdd 67                      20
+x           254          vss 96, vpr 51, wl 46                10
+out1        about 160    inside preamp_ota (1)                10
+==========  ===========  ===================================  ==========
 
 (1) From ``signoff extract`` of preamp_ota drawn alone, in a scratch
 configuration of that cell.

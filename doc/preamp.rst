@@ -127,7 +127,7 @@ scratch clone of commit 25ebf29 with the leaker added (the cells of commit
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss_cold     ff_hot
 ==============================  ==========  ==========  ==========
-worst |out - vcm|, 20 samples   23.01 mV    23.87 mV    27.23 mV
+worst offset, 20 samples        23.01 mV    23.87 mV    27.23 mV
 nominal out - vcm               12.37 mV    12.51 mV    -6.49 mV
 gain_db                         46.011      45.906      45.848
 f_high_khz                      44.16       35.95       55.16
@@ -149,7 +149,7 @@ already one 2.5 pF MIM unit):
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss_cold     ff_hot
 ==============================  ==========  ==========  ==========
-worst |out - vcm|, 20 samples   17.84 mV    19.03 mV    36.31 mV
+worst offset, 20 samples        17.84 mV    19.03 mV    36.31 mV
 nominal out - vcm               6.61 mV     6.08 mV     -15.39 mV
 gain_db                         46.01       45.905      45.848
 f_high_khz                      44.16       35.95       55.16
@@ -173,7 +173,7 @@ mismatch samples at each corner for the offset; the table in
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss_cold     ff_hot
 ==============================  ==========  ==========  ==========
-worst |out - vcm|, 20 samples   22.6 mV     23.5 mV     21.1 mV
+worst offset, 20 samples        22.6 mV     23.5 mV     21.1 mV
 nominal out - vcm               4.2 mV      5.0 mV      -8.0 mV
 f_low_hz                        13.5        3.9         28.2
 vn_uvrms                        3.8046      3.1234      4.9748

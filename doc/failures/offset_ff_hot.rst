@@ -6,7 +6,7 @@ Symptom
 On the cells of commit 3fdc1a8 (Cres one 2.5 pF MIM unit, lag of twelve
 0.2 um / 30 um elements on 10 pF), ``signoff sim signoff/channel.toml
 preamp_ac --corner tt,ss_cold,ff_hot --samples 20`` gave a worst
-|out - vcm| of 17.84, 19.03 and 36.31 mV. The row preamp_offset runs at tt
+\|out - vcm\| of 17.84, 19.03 and 36.31 mV. The row preamp_offset runs at tt
 and was met there, but the 36.31 mV at ff_hot is over its 35 mV. The
 nominal circuit sat at 6.61, 6.08 and -15.39 mV.
 

@@ -126,14 +126,14 @@ ss_cold power-up stopped with "timestep too small" at 124 us.
 Runs of the copy (``signoff sim signoff/channel.toml BENCH --corner
 tt,ss_cold,ff_hot --samples 0``) against the cells at ee89bca:
 
-==============  ==============  ==============  ==============
-Figure          tt              ss_cold         ff_hot
-==============  ==============  ==============  ==============
-out - vcm (mV)  4.1 (1.5)       4.2 (6.5)       -8.1 (-23.5)
-f_low_hz        13.9 (16.8)     4.1 (4.9)       29.3 (33.6)
-vn_uvrms        3.8045 (3.8043) 3.1234 (3.1234) 4.9744 (4.9717)
-start_ms        219 (196)       945 (574)       106 (82)
-==============  ==============  ==============  ==============
+==============  ================  ================  ================
+Figure          tt                ss_cold           ff_hot
+==============  ================  ================  ================
+out - vcm (mV)  4.1 (1.5)         4.2 (6.5)         -8.1 (-23.5)
+f_low_hz        13.9 (16.8)       4.1 (4.9)         29.3 (33.6)
+vn_uvrms        3.8045 (3.8043)   3.1234 (3.1234)   4.9744 (4.9717)
+start_ms        219 (196)         945 (574)         106 (82)
+==============  ================  ================  ================
 
 Gain, f_high and pm_deg are unchanged to the printed digits. The noise rises
 by 0.003 uVrms at ff_hot, and the start-up at ss_cold is 55 ms inside the
