@@ -81,8 +81,8 @@ carried until the channel took the extracted core:
 ==========  ===========  ===================================  ==========
 Net         Total (fF)   Largest parts (fF)                   Estimate
 ==========  ===========  ===================================  ==========
-nnon        649          inp 189, tail 150, vss 86, ninv 45  30
-ninv        666          inn 189, tail 150, vss 89, nnon 45  30
+nnon        649          inp 189, tail 150, vss 86, ninv 45   30
+ninv        666          inn 189, tail 150, vss 89, nnon 45   30
 out         238          vss 134, vdd 67                      20
 x           254          vss 96, vpr 51, wl 46                10
 out1        about 160    inside preamp_ota (1)                10

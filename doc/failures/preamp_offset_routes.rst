@@ -172,7 +172,7 @@ offset). Half the chain current means every chain element at l = 20 um
 instead of 10 um, with vpr unchanged. The divider ratio is set by the bottom
 resistor alone.
 
-.. list-table:: Worst |out - vcm| of 20 samples, f_low and noise at tt, ss_cold and ff_hot
+.. list-table:: Worst offset of 20 samples, f_low and noise at tt, ss_cold and ff_hot
    :header-rows: 1
 
    * - Change
@@ -225,7 +225,7 @@ offset).
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss_cold     ff_hot
 ==============================  ==========  ==========  ==========
-worst |out - vcm|, 20 samples   22.6 mV     23.5 mV     21.1 mV
+worst offset, 20 samples        22.6 mV     23.5 mV     21.1 mV
 nominal out - vcm               4.2 mV      5.0 mV      -8.0 mV
 f_low_hz                        13.5        3.9         28.2
 vn_uvrms                        3.8046      3.1234      4.9748
