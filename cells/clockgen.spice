@@ -28,7 +28,7 @@ xd2c e1 vss cap_cmim w=13u l=13u ; 250 fF, same as d1
 xd3n d3 e1 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; same stage as the gap, on a smaller load
 xd3p d3 e1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
 xd3c d3 vss cap_cmim w=11.5u l=11.5u ; 200 fF, p1 trails p1e by over 5 ns at ff_cold
-xd4n e2 d3 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; second half of the p1e lead
+xd4n e2 d3 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; second half of the p1e advance
 xd4p e2 d3 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ad=0.18p as=0.18p pd=1.8u ps=1.8u ; 2:1 for equal edges
 xd4c e2 vss cap_cmim w=11.5u l=11.5u ; 200 fF, same as d3
 

@@ -22,9 +22,9 @@ the fast one stopped most whole runs, so we use none of them.
 
 Since commit 9891806 a stopped run first runs again at ``xtrtol 5``, and only
 a second stop sends it to the tight setting. In the whole CI run of e747fc1,
-with clockgen's lead stages at 200 fF, 7 of the 22 channel runs stopped at
+with clockgen's advance stages at 200 fF, 7 of the 22 channel runs stopped at
 the fast setting and went straight to the tight one, about twice the CPU time
-each (``doc/failures/channel_stops_lead.rst``).
+each (``doc/failures/channel_stops_advance.rst``).
 
 The fast setting was checked against the tight one on the same circuit
 (commit c11ec76, before the OTA's common-mode fix):
@@ -111,7 +111,7 @@ drivers (g1 with p1e and p1eb, g2 with p1 and p1b, g3 with p2 and p2b) costs
 cost about 70 after the falling edge, and the clock input inverters about
 20 at each edge. The slow ramps of the delay lines cost a few points a
 nanosecond. A clock needs at least seven of these sharp edges in sequence,
-because p1e must lead p1 and p2 must follow p1 after a gap, so a tolerance
+because p1e must fall ahead of p1 and p2 must follow p1 after a gap, so a tolerance
 alone cannot bring a clock near 200 points.
 
 The preamp is idle in the test deck, behind the open switches of testmux.
@@ -133,7 +133,7 @@ phase rather than one stage after it.
   a delay node next to a squaring inverter, which drives the complement.
   There are 38 transistors where the old cell has 50.
 - Attempt 2 (commit 6d236a6) makes the gap with NAND outputs (series NMOS at
-  L = 2 um on 290 fF) and the p1e lead with a single stage at L = 1.5 um on
+  L = 2 um on 290 fF) and the p1e advance with a single stage at L = 1.5 um on
   250 fF. This is three slow stages where the old cell has six, and 32
   transistors.
 
@@ -157,8 +157,8 @@ Attempt 1 saves 11% of the CPU time and attempt 2 saves 17%, where we had aimed
 for a fifth. Earlier runs of each attempt, with its cell in the working tree,
 gave 12% and 16%. The old cell's own time moves by 6% between the two runs,
 so only the ratio within a run counts. cells/clockgen.spice keeps the
-structure of ae3aec1, with 200 fF in place of 75 fF on its two lead stages
-for the p1e lead (``doc/failures/clockgen_edges.rst``).
+structure of ae3aec1, with 200 fF in place of 75 fF on its two advance stages
+for the p1e advance (``doc/failures/clockgen_edges.rst``).
 
 THD record
 ----------

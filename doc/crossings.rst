@@ -484,17 +484,17 @@ outside CI. The deck loads clockgen with integ1's input branch, as
 preamp_thd does, and reads the third clock. The figures are the strict ones
 of ``scripts/clock_timing.tcl``. A phase is on from the first of its gates
 past vdd/2 until the last has left, with p1e and p1eb counted in phase 1.
-The lead runs from p1e and p1eb both past vdd/2 to the first gate of the
+The advance runs from p1e and p1eb both past vdd/2 to the first gate of the
 input switch.
 
 The first table is the cell of ae3aec1 (deck of 88fe7b9, one run a corner).
-Its p1e lead was under 5 ns at tt, at every fast corner and at
-ss_cold_high. The two lead stages then went from 75 fF to 200 fF each, and
+Its p1e advance was under 5 ns at tt, at every fast corner and at
+ss_cold_high. The two advance stages then went from 75 fF to 200 fF each, and
 the second table is that cell (``build/ctl``, one run of all 13 corners with
 ``-j 4``, deck of 3bcc99b).
 
 ============  ===========  ===========  ===========  ===========  ===========  ===========
-Corner        p1 to p2     p2 to p1     p1e lead     p1 to p2     p2 to p1     p1e lead
+Corner        p1 to p2     p2 to p1     p1e advance     p1 to p2     p2 to p1     p1e advance
               75 fF (ns)   75 fF (ns)   75 fF (ns)   200 fF (ns)  200 fF (ns)  200 fF (ns)
 ============  ===========  ===========  ===========  ===========  ===========  ===========
 tt            10.06        10.18        4.79         10.07        10.18        9.77
@@ -512,18 +512,18 @@ sf_cold_high  8.06         8.15         3.82         8.06         8.15         7
 fs_cold_high  7.65         7.74         3.60         7.66         7.74         7.44
 ============  ===========  ===========  ===========  ===========  ===========  ===========
 
-With 200 fF on the lead stages every gap and the lead hold 5 ns at every
-corner. ff_cold is the tightest, with a gap of 6.19 ns and a lead of 5.90 ns
+With 200 fF on the advance stages every gap and the advance hold 5 ns at every
+corner. ff_cold is the tightest, with a gap of 6.19 ns and an advance of 5.90 ns
 (``doc/failures/clockgen_edges.rst``).
 
 The test bench reads the same figures from its own phases, 20 to 40 us into
 the whole channel at vtest = 0 V (``signoff sim signoff/channel.toml test
 --corner C --samples 0 --at vtest=0.0 -j 1`` at 88fe7b9 and 3bcc99b, with
-the cell with 75 fF lead stages), and once at tt with 200 fF (``--at
+the cell with 75 fF advance stages), and once at tt with 200 fF (``--at
 vtest=0.2`` at eeb100c, which also ran the model stage):
 
 ==========  =============  =============  ===========  ==========================
-Corner      nonoverlap_ns  p1e_lead_ns    density_err  Run
+Corner      nonoverlap_ns  p1e_advance_ns    density_err  Run
 ==========  =============  =============  ===========  ==========================
 tt          10.133         4.833          0            fast setting, 17.7 CPU min
 ss_cold     15.009         6.551          0            tight retry after a stop

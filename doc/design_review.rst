@@ -165,7 +165,7 @@ finding stands on ``signoff/pending``.
        no AC figures.
      - high
      - Fixed on the schematic. The attribution (``doc/failures/preamp_offset.rst``)
-       shows that the input pair leads, because the loop's DC gain from an
+       shows that the input pair dominates, because the loop's DC gain from an
        input-referred error to out is about 80, not 22. The lower eight
        elements of the inverting chain now sit in a lag well that follows ls
        at DC and x above a pole near 2 Hz, which raises the DC loop gain
@@ -242,7 +242,7 @@ finding stands on ``signoff/pending``.
        the model stage, the model bench and its fault, the run of d28b71f
        took 80.6 minutes, 37 s over the 80 minutes that we keep a run
        within, because seven channel runs stopped at the fast setting and
-       ran again at ``xtrtol 5`` (``doc/failures/channel_stops_lead.rst``).
+       ran again at ``xtrtol 5`` (``doc/failures/channel_stops_advance.rst``).
        No cheaper setting that we tried runs without stops
        (``doc/ci_time.rst``).
      - CI's recorded wall time in ``doc/ci_time.rst``; listed on
@@ -331,14 +331,14 @@ finding stands on ``signoff/pending``.
        4.4 ns at ff_hot.
      - medium
      - The test runs write the six phases from 20 to 40 us and
-       ``scripts/clock_timing.tcl`` prints nonoverlap_ns and p1e_lead_ns.
-       The first reading found the p1e lead short: 4.83 ns at tt in a whole
+       ``scripts/clock_timing.tcl`` prints nonoverlap_ns and p1e_advance_ns.
+       The first reading found the p1e advance short: 4.83 ns at tt in a whole
        test run, 3.77 ns at ff_hot and 2.91 ns at ff_cold in the timing
-       sweep. The two lead stages now carry 200 fF each in place of 75 fF,
-       and the sweep reads a lead of 5.90 ns at ff_cold, 7.51 ns at ff_hot
+       sweep. The two advance stages now carry 200 fF each in place of 75 fF,
+       and the sweep reads an advance of 5.90 ns at ff_cold, 7.51 ns at ff_hot
        and 9.77 ns at tt (``doc/crossings.rst``,
        ``doc/failures/clockgen_edges.rst``).
-     - The own rows clock_nonoverlap and clock_p1e_lead (at least 5 ns) on
+     - The own rows clock_nonoverlap and clock_p1e_advance (at least 5 ns) on
        every test run at every corner: 7.91 and 7.55 ns at worst, both at
        ff_hot, in the CI run of d28b71f; the timing sweep at the crossings,
        outside CI; the clock cases of ``tests/run.tcl``.
@@ -353,7 +353,7 @@ finding stands on ``signoff/pending``.
        a transient of their own. density_err and the clock figures are
        printed before the model stage, which runs in the corner runs only;
        a mismatch sample's log says that it skipped the stage.
-     - test_density, clock_p1e_lead and model_counts at every corner; in
+     - test_density, clock_p1e_advance and model_counts at every corner; in
        the CI run of d28b71f no log held a transient operating point, every
        corner run printed density_err before its model stage, and each
        mismatch sample's log says that it skipped the stage. The fallback

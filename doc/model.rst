@@ -146,7 +146,7 @@ Every section starts from a draw of its stationary distribution.
 
 Modes and outputs
 -----------------
-In modes sndr and channel the testbench runs a lead-in of 4096 clocks (4 ms),
+In modes sndr and channel the testbench runs a warm-up of 4096 clocks (4 ms),
 then writes ``clocks`` bits to the file given by ``+out``, one 0 or 1 a line,
 each read at the rising edge as the logic sees it. It then prints the peak
 differential outputs of both integrators over the record
@@ -265,7 +265,7 @@ match, so a value that replaces one from a list must come before the list.
    * - clocks
      - integer
      - sndr, channel
-     - run, bits written after the lead-in
+     - run, bits written after the warm-up
    * - amplitude
      - V peak
      - sndr, channel
@@ -335,7 +335,7 @@ Figures
 -------
 All runs below were made from commit cd53cc0 with the parameters of
 ``tests/cases/model_typical.txt``, changed as the table says, into
-build/model/report. SNDR runs are 65536 bits after the lead-in and were
+build/model/report. SNDR runs are 65536 bits after the warm-up and were
 measured with ``tclsh scripts/sndr.tcl`` in the default band; the channel
 runs with ``-low_hz 100``. Seeds 1 to 4 of the same run scatter over 1.7 dB,
 so each figure gives the seeds that it comes from.

@@ -6,7 +6,7 @@ module model_tb;
     import model_params::*;
 
     localparam realtime HalfPeriod = 488.28125;
-    localparam int LeadClocks = 4096;
+    localparam int WarmupClocks = 4096;
     localparam int TestClocks = 512;
 
     typedef enum int {Sndr, Channel, Test} mode_t;
@@ -115,11 +115,11 @@ module model_tb;
 
     // Bitstream, as the logic sees it at the rising edge
     always @(posedge clk) begin
-        if (mode != Test && clock_count >= LeadClocks) begin
+        if (mode != Test && clock_count >= WarmupClocks) begin
             $fdisplay(out_file, "%0d", bit_out);
-            if (clock_count == LeadClocks + clocks - 1) begin
+            if (clock_count == WarmupClocks + clocks - 1) begin
                 $fclose(out_file);
-                $display("model: %0d bits after %0d lead-in clocks in %s", clocks, LeadClocks, out_path);
+                $display("model: %0d bits after %0d warm-up clocks in %s", clocks, WarmupClocks, out_path);
                 $display("integrator1_peak_v = %.4f", integrator1_peak);
                 $display("integrator2_peak_v = %.4f", integrator2_peak);
                 $finish;
@@ -129,7 +129,7 @@ module model_tb;
 
     // Output swings (differential), over the written record
     always @(negedge clk) begin
-        if (clock_count >= LeadClocks) begin
+        if (clock_count >= WarmupClocks) begin
             if ($abs(modulator.integrator1_out) > integrator1_peak) integrator1_peak = $abs(modulator.integrator1_out);
             if ($abs(modulator.integrator2_out) > integrator2_peak) integrator2_peak = $abs(modulator.integrator2_out);
         end

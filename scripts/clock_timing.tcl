@@ -1,4 +1,4 @@
-# Clock generator timing: non-overlap of the two phases and the lead of p1e
+# Clock generator timing: non-overlap of the two phases and the advance of p1e
 source [file join [file dirname [info script]] measure.tcl]
 
 set path [measure::run_file clock.txt]
@@ -38,22 +38,22 @@ foreach name $names {
 }
 set events [lsort -real -index 0 $events]
 
-# Gaps and leads
+# Gaps and advances
 # The gap runs from the moment a phase has every switch off to the moment
 # the other phase turns its first switch on; an overlap gives a negative gap,
-# measured to the end of the overlap. The lead runs from the vcm switch fully
+# measured to the end of the overlap. The advance runs from the vcm switch fully
 # off (p1e low and p1eb high) to the first gate of the input switch leaving
 # its on level.
 set gaps(first) {}
 set gaps(second) {}
-set leads {}
+set advances {}
 lassign [states] first second early fully
 set off(first) ""
 set off(second) ""
 set overlap(first) ""
 set overlap(second) ""
 set early_off ""
-set pending_lead ""
+set pending_advance ""
 set last [lindex $time end]
 
 proc phase_off {phase t} {
@@ -96,16 +96,16 @@ foreach event $events {
 
     if {$early && !$now_early} {
         set early_off $t
-        if {$pending_lead ne ""} {
-            lappend leads [expr {$pending_lead - $t}]
-            set pending_lead ""
+        if {$pending_advance ne ""} {
+            lappend advances [expr {$pending_advance - $t}]
+            set pending_advance ""
         }
     }
     if {$fully && !$now_fully} {
         if {$now_early} {
-            set pending_lead $t
+            set pending_advance $t
         } elseif {$early_off ne ""} {
-            lappend leads [expr {$t - $early_off}]
+            lappend advances [expr {$t - $early_off}]
         }
     }
 
@@ -118,18 +118,18 @@ foreach phase {first second} {
         lappend gaps($phase) [expr {$overlap($phase) - $last}]
     }
 }
-if {$pending_lead ne ""} {
-    lappend leads [expr {$pending_lead - $last}]
+if {$pending_advance ne ""} {
+    lappend advances [expr {$pending_advance - $last}]
 }
 
 if {[llength $gaps(first)] == 0 || [llength $gaps(second)] == 0} {
     measure::fail "$path: no gap between the phases in one direction or both"
 }
-if {[llength $leads] == 0} {
+if {[llength $advances] == 0} {
     measure::fail "$path: no p1 falling edge after p1e"
 }
 
 set worst [tcl::mathfunc::min {*}$gaps(first) {*}$gaps(second)]
-puts "clock_timing: [llength $gaps(second)] gaps from p1 to p2, [llength $gaps(first)] from p2 to p1, [llength $leads] p1 falling edges"
+puts "clock_timing: [llength $gaps(second)] gaps from p1 to p2, [llength $gaps(first)] from p2 to p1, [llength $advances] p1 falling edges"
 puts [format "nonoverlap_ns = %.3f" [expr {$worst * 1e9}]]
-puts [format "p1e_lead_ns = %.3f" [expr {[tcl::mathfunc::min {*}$leads] * 1e9}]]
+puts [format "p1e_advance_ns = %.3f" [expr {[tcl::mathfunc::min {*}$advances] * 1e9}]]

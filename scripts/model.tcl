@@ -159,7 +159,7 @@ proc post {script arguments {prefix ""}} {
     }
 }
 
-# The model writes 65536 clocks after a lead-in of its own.
+# The model writes 65536 clocks after a warm-up of its own.
 if {$option(-mode) eq "sndr"} {
     run_model model_sndr {mode sndr amplitude 0.2 frequency_hz 1000 clocks 65536 out model_sndr.txt}
     post sndr.tcl [list [file join $folder model_sndr.txt]]

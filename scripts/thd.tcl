@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 array set option [measure::options $argv {
-    tone 1000 clock 1.024e6 drop 0.5 periods 2 order 5 degree 4 lead 5e-9
+    tone 1000 clock 1.024e6 drop 0.5 periods 2 order 5 degree 4 before 5e-9
 }]
 
 set path [measure::run_file thd.txt]
@@ -17,8 +17,8 @@ set start [expr {double($option(drop)) / $option(tone)}]
 set count [expr {int(round(double($option(clock)) * $option(periods) / $option(tone)))}]
 set instants {}
 foreach t $edges {
-    if {$t - $option(lead) >= $start} {
-        lappend instants [expr {$t - $option(lead)}]
+    if {$t - $option(before) >= $start} {
+        lappend instants [expr {$t - $option(before)}]
     }
 }
 if {[llength $instants] < $count} {

@@ -123,10 +123,10 @@ expect_failure tone_time_backwards tone_corr.tcl {garble record.txt "0.5e-9 0.0 
 
 # Serial count records
 # The count goes out MSB first with frame high, changing on rising edges.
-proc serial_record {count width lead folder {change rise}} {
+proc serial_record {count width padding folder {change rise}} {
     global vdd period
-    set frame [lrepeat $lead 0]
-    set sdo [lrepeat $lead 0]
+    set frame [lrepeat $padding 0]
+    set sdo [lrepeat $padding 0]
     for {set i [expr {$width - 1}]} {$i >= 0} {incr i -1} {
         lappend frame 1
         lappend sdo [expr {($count >> $i) & 1}]
@@ -673,12 +673,12 @@ proc dithered_text {a f b seed codes} {
     dict set sndr_streams $key $text
     return $text
 }
-proc dithered_record {a f b codes drop lead folder} {
+proc dithered_record {a f b codes drop padding folder} {
     set text [dithered_text $a $f $b 7 $codes]
     if {$drop} {
         set text [string range $text [expr {2 * $drop}] end]
     }
-    set text "[string repeat 1\n $lead]$text"
+    set text "[string repeat 1\n $padding]$text"
     set handle [open [file join $folder bits.txt] w]
     puts -nonewline $handle $text
     close $handle
@@ -875,10 +875,10 @@ model_channel_case
 
 # Clock generator records
 # Five clocks of the six phases with 0.5 ns edges. Phase 1 leaves with p1e at
-# 10 ns and p1eb at 10.2 ns, then p1 after the lead and p1b 0.1 ns later, and
+# 10 ns and p1eb at 10.2 ns, then p1 after the advance and p1b 0.1 ns later, and
 # p2 rises gap12 after p1b (p2b skew ns after p2). Phase 2 leaves with p2 at
 # half a period plus 10 ns and p2b 0.1 ns later, and p1e rises gap21 after p2b.
-proc clock_edges {gap12 gap21 lead skew} {
+proc clock_edges {gap12 gap21 advance skew} {
     global period
     set ns 1e-9
     set half [expr {$period / 2}]
@@ -888,7 +888,7 @@ proc clock_edges {gap12 gap21 lead skew} {
     for {set k 0} {$k < 5} {incr k} {
         set base [expr {(($k + 1) * $period) / $ns}]
         set early_off [expr {$base + 10.2}]
-        set first_off [expr {$early_off + $lead + 0.1}]
+        set first_off [expr {$early_off + $advance + 0.1}]
         set second_off [expr {$base + $half / $ns + 10.1}]
         set first_on [expr {$second_off + $gap21}]
         lappend edges(p1e) [list [expr {$base + 10.0}] 0] [list $first_on 1]
@@ -921,9 +921,9 @@ proc clock_level {edges start t} {
     return $level
 }
 
-proc clock_record {gap12 gap21 lead skew folder} {
+proc clock_record {gap12 gap21 advance skew folder} {
     global vdd period
-    array set edges [clock_edges $gap12 $gap21 $lead $skew]
+    array set edges [clock_edges $gap12 $gap21 $advance $skew]
     array set start [list p1 $vdd p1b 0.0 p1e $vdd p1eb 0.0 p2 0.0 p2b $vdd]
     set grid [list 500.0 [expr {6.5 * $period / 1e-9}]]
     foreach name [array names edges] {
@@ -967,8 +967,8 @@ proc clock_garbled {folder} {
 set clock_env [list SIGNOFF_VDD $vdd]
 expect_figure clock_gaps clock_timing.tcl {clock_record 7.0 9.0 6.0 0.1} {} $clock_env nonoverlap_ns 6.99 7.01
 expect_figure clock_gaps_other_order clock_timing.tcl {clock_record 9.0 7.0 6.0 0.1} {} $clock_env nonoverlap_ns 6.99 7.01
-expect_figure clock_lead clock_timing.tcl {clock_record 7.0 9.0 6.0 0.1} {} $clock_env p1e_lead_ns 5.99 6.01
-expect_figure clock_lead_swapped clock_timing.tcl {clock_record 7.0 9.0 -2.0 0.1} {} $clock_env p1e_lead_ns -2.01 -1.99
+expect_figure clock_advance clock_timing.tcl {clock_record 7.0 9.0 6.0 0.1} {} $clock_env p1e_advance_ns 5.99 6.01
+expect_figure clock_advance_swapped clock_timing.tcl {clock_record 7.0 9.0 -2.0 0.1} {} $clock_env p1e_advance_ns -2.01 -1.99
 expect_figure clock_complement_early clock_timing.tcl {clock_record 7.0 9.0 6.0 -10.0} {} $clock_env nonoverlap_ns -3.01 -2.99
 expect_failure clock_missing_file clock_timing.tcl {list} {} $clock_env nonoverlap_ns
 expect_failure clock_missing_vdd clock_timing.tcl {clock_record 7.0 9.0 6.0 0.1} {} {} nonoverlap_ns

@@ -269,7 +269,7 @@ tt deck at trapezoidal trtol 14 with every node saved shows the stop at
 clockgen's squaring inverter g1 after the slow ramp of the delay line (d1,
 e1), with the step grown to 3.3 ns and the NOR output a1 ringing by 5 mV
 from step to step, the mechanism of ``xspice_trtol.rst``. The lag only
-changes the step sequence that leads there. preamp_thd now runs at gear,
+changes the step sequence that ends there. preamp_thd now runs at gear,
 reltol 1e-3 and trtol 7, where the copy with the lag ran through at all three
 corners (-65.51, -71.31 and -78.54 dB), and gear at trtol 14 stopped at
 ss_cold at 122 us. On the cells of d3d62bc without the lag, gear at trtol 7

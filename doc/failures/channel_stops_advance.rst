@@ -1,9 +1,9 @@
-Channel runs stopped after the lead stages grew
+Channel runs stopped after the advance stages grew
 ===============================================
 
 Symptom
 -------
-In the whole CI run of e747fc1, the first with clockgen's lead stages at
+In the whole CI run of e747fc1, the first with clockgen's advance stages at
 200 fF (``doc/failures/clockgen_edges.rst``), 7 of the 22 channel runs
 stopped at the fast setting (gear, reltol 1e-4, ``xtrtol 7``) with
 "Timestep too small ... cause unrecorded" and ran again at the tight
@@ -28,9 +28,9 @@ Cause
 The stops are the NaN of the PSP model at a Newton iterate of a long step
 (``doc/failures/xspice_trtol.rst``). The ff_hot stop is set by the circuit:
 the first 3 us of that test deck, run alone in ngspice from the files that
-signoff wrote, stopped at 2.00481 us again with the 200 fF lead stages, and
+signoff wrote, stopped at 2.00481 us again with the 200 fF advance stages, and
 reached 3 us with 75, 150, 165, 215 and 255 fF (7 um and 10 to 13 um squares). So the
-new lead timing put one Newton step of that corner on the NaN. The next whole
+new advance timing put one Newton step of that corner on the NaN. The next whole
 CI run (d28b71f) stopped the same seven runs at the same times, so a stop is
 fixed by the circuit, the corner and the setting.
 

@@ -70,7 +70,7 @@ the recommended rules, LVS, extraction, the own row core_gain at 45.82,
 | preamp_settling (ms, own row) | at most 1000 | 245 | 862 | 107 | extracted core | met |
 | preamp_offset (mV, own row, 20 samples) | at most 35 | 18.4 | | | extracted core | met |
 | clock_nonoverlap (ns, own row) | at least 5 | 10.15 | 15.00 | 7.91 | schematic (clockgen) | met |
-| clock_p1e_lead (ns, own row) | at least 5 | 9.83 | 14.06 | 7.55 | schematic (clockgen) | met |
+| clock_p1e_advance (ns, own row) | at least 5 | 9.83 | 14.06 | 7.55 | schematic (clockgen) | met |
 | logic and flow rows | | | | | | not built yet |
 
 ![Model output spectrum](doc/model_spectrum.png)
@@ -93,7 +93,7 @@ copied into the first by model_sndr (66.7 to 67.1 dB). The layout fault
 run took 80.6 minutes on 8 cores, over the 30 minutes that CI aims at
 (`doc/ci_time.rst`). test and record run at a faster solver setting and
 repeat at a slightly tighter one after a "timestep too small" stop, which
-seven of the 22 runs did in that run (`doc/failures/channel_stops_lead.rst`).
+seven of the 22 runs did in that run (`doc/failures/channel_stops_advance.rst`).
 The crossings of the specification's ranges are in `doc/crossings.rst`.
 
 ## Design notes
@@ -174,7 +174,7 @@ core (`make layout extract`), runs `signoff run` on every configuration in
 | `benches/` | ngspice decks, one per bench of `signoff/channel.toml` |
 | `rtl/` | prodtest, the production-test logic |
 | `model/` | the real-number SystemVerilog model of the preamp and modulator, and its testbench (`doc/model.rst`) |
-| `scripts/` | Tcl measurements that the benches run after ngspice (tone_corr, density_err, nonoverlap_ns and p1e_lead_ns, thd_db, recovery) or after the model (sndr_db), and the runners of the command benches (`channel_tran.tcl`, `preamp_start.tcl`, with their shared steps in `spice_lib.tcl`), and the finger merge of the extracted core (`merge_fingers.tcl`) |
+| `scripts/` | Tcl measurements that the benches run after ngspice (tone_corr, density_err, nonoverlap_ns and p1e_advance_ns, thd_db, recovery) or after the model (sndr_db), and the runners of the command benches (`channel_tran.tcl`, `preamp_start.tcl`, with their shared steps in `spice_lib.tcl`), and the finger merge of the extracted core (`merge_fingers.tcl`) |
 | `tests/` | tests of the measurement scripts and of the runners (`tests/cases/` holds our own inputs and two stand-ins for ngspice) |
 | `signoff/` | the channel's configuration and its locked limits, the drawn core's configuration, and the pending list |
 | `sweeps/` | configurations outside CI (the crossing corners, the overload recovery, the clockgen timing from which preamp_thd's bench phases are set, and clockgen's CPU time) |
