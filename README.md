@@ -145,9 +145,10 @@ make deps test       # measurement-script tests, then the logic build
 ```
 
 `.ci/run` is what CI runs: it installs the Debian packages that the scripts
-use, builds the logic from source, runs `make test`, draws and extracts the
+use, builds the logic and the model from source, draws and extracts the
 core (`make layout extract`), runs `signoff run` on every configuration in
-`signoff/` and prints the pending list.
+`signoff/` with `make test` beside them, prints their logs and the pending
+list, and fails if any of them failed.
 
 | Target | What it does |
 |---|---|
