@@ -124,6 +124,9 @@ The comparator, clockgen and testmux have no bench shorter than the
 whole-channel ``test``, which takes 15 to 25 minutes a run, so it has its own
 target. ``CROSSINGS_CHANNEL_CORNERS`` picks its corners.
 
+The sweep holds no noise bench, and the noise row preamp_noise fails with
+fast transistors at 1.08 V, 85 C and at 1.32 V, -20 C.
+
 Every run writes what signoff printed, its exit status and its CPU time to
 ``build/crossings/short/BENCH.CORNER.txt`` (``build/crossings/channel/`` for
 the channel target), next to signoff's own folder with the deck and the

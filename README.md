@@ -50,8 +50,8 @@ the recommended rules, LVS, extraction, the own row core_gain at 45.82,
 | preamp_gain (dB) | 45 to 47 | 45.82 | 45.72 | 45.64 | extracted core | met |
 | preamp_bandwidth (kHz) | at least 8 | 44.3 | 36.3 | 55.5 | extracted core | met |
 | preamp_highpass (Hz) | at most 100 | 12.4 | 3.3 | 26.9 | extracted core | met |
-| preamp_noise (uVrms) | at most 4 | 3.66 | 3.09 | 4.61 | extracted core | missed at ff_hot |
-| preamp_thd (dB) | at most -60 | -66.2 | -67.3 | -81.8 | extracted core | met |
+| preamp_noise (uVrms) | at most 4 | 3.66 | 3.09 | 4.61 | extracted core | missed with fast transistors (ff_hot, and failing at 1.08 V, 85 C and at 1.32 V, -20 C) |
+| preamp_thd (dB) | at most -60 | -66.2 | -67.3 | -81.8 at tt phase timing; the same bench has read -62.9 at ff_hot (`doc/ci_time.rst`) | extracted core | met |
 | preamp_phase_margin (deg) | at least 55 | 111.8 | 108.4 | 116.4 | extracted core | met |
 | channel_power (uW) | at most 220, tt | 157.8 | | | extracted core | met |
 | record_typical (tone_corr) | at least 0.9, tt | 0.9997 | | | extracted core | met |
