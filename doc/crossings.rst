@@ -497,7 +497,7 @@ the second table is that cell (``build/ctl``, one run of all 13 corners with
 ``-j 4``, deck of 3bcc99b).
 
 ============  ===========  ===========  ===========  ===========  ===========  ===========
-Corner        p1 to p2     p2 to p1     p1e advance     p1 to p2     p2 to p1     p1e advance
+Corner        p1 to p2     p2 to p1     p1e advance  p1 to p2     p2 to p1     p1e advance
               75 fF (ns)   75 fF (ns)   75 fF (ns)   200 fF (ns)  200 fF (ns)  200 fF (ns)
 ============  ===========  ===========  ===========  ===========  ===========  ===========
 tt            10.06        10.18        4.79         10.07        10.18        9.77
@@ -525,12 +525,12 @@ the whole channel at vtest = 0 V (``signoff sim signoff/channel.toml test
 the cell with 75 fF advance stages), and once at tt with 200 fF (``--at
 vtest=0.2`` at eeb100c, which also ran the model stage):
 
-==========  =============  =============  ===========  ==========================
-Corner      nonoverlap_ns  p1e_advance_ns    density_err  Run
-==========  =============  =============  ===========  ==========================
-tt          10.133         4.833          0            fast setting, 17.7 CPU min
-ss_cold     15.009         6.551          0            tight retry after a stop
-                                                       at 5.93 us, 29.0 CPU min
-tt, 200 fF  10.146         9.836          0            fast setting, 16.0 min
-                                                       and 1.2 min of model stage
-==========  =============  =============  ===========  ==========================
+==========  =============  ===============  ===========  ==========================
+Corner      nonoverlap_ns  p1e_advance_ns   density_err  Run
+==========  =============  ===============  ===========  ==========================
+tt          10.133         4.833            0            fast setting, 17.7 CPU min
+ss_cold     15.009         6.551            0            tight retry after a stop
+                                                         at 5.93 us, 29.0 CPU min
+tt, 200 fF  10.146         9.836            0            fast setting, 16.0 min
+                                                         and 1.2 min of model stage
+==========  =============  ===============  ===========  ==========================

@@ -1,5 +1,5 @@
 Channel runs stopped after the advance stages grew
-===============================================
+==================================================
 
 Symptom
 -------
