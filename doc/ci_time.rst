@@ -263,6 +263,77 @@ time, so the deck stays at gear.
 Latest whole run
 ----------------
 
+``.ci/run`` on a clean clone of 152d0ae with ``../shared`` beside it, on 8
+cores and an otherwise idle machine, took 102.7 minutes (6161 s, 04:25 to
+06:07), exit 0. It is the first run with make test beside the sign-off
+runs; make test passed 191 of 191 and was done 67 s in. ``signoff run
+signoff/channel.toml`` took 6154 s (spec 6025 s, then both faults in
+127 s) and ended SIGNOFF OPEN with 21 of 27 rows met and both faults
+caught, with the figures of the run of d28b71f below; ``signoff run
+signoff/preamp_core.toml`` took 45 s and ended SIGNOFF PASS. The same seven
+channel runs stopped at the fast setting at the same times as in the run
+of d28b71f and reached their end at ``xtrtol 5``. Each run is one ngspice
+thread. The minutes below are wall clock, from the first and last file
+written in each run's folder, and add up to 743 minutes.
+
+.. list-table:: Runs of that ``signoff run signoff/channel.toml``
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+     - Sum (min)
+     - From, to (min into the CI run)
+   * - test
+     - 9 corner runs and 10 mismatch samples
+     - 22.3 to 24.6 at the fast setting, model stage included; the three
+       ff_hot runs, ss_cold at vtest -0.2 and 0 and mismatch sample 2 at
+       vtest -0.2 ran again at ``xtrtol 5``, 26.3 to 46.0 in all
+     - 495.2
+     - 4.9, 100.6
+   * - record
+     - 3
+     - 43.4 at tt, 44.8 at ff_hot; ss_cold stopped at 263 us and ran again
+       at ``xtrtol 5``, 68.4 in all
+     - 156.6
+     - 0.8, 69.2
+   * - preamp_thd
+     - 3
+     - 20.4 to 22.8
+     - 65.1
+     - 0.2, 23.2
+   * - model
+     - 3
+     - 2.0 to 2.2
+     - 6.4
+     - 79.2, 83.7
+   * - preamp_ac
+     - 3 corner runs and 20 mismatch samples at tt
+     - 0.2 to 0.6
+     - 6.6
+     - 0.2, 87.3
+   * - bias_startup, int1_loop
+     - 9 and 3
+     - 0.1 to 1.4
+     - 4.1 each
+     - 0.8, 6.0
+   * - preamp_powerup, preamp_noise, preamp_loop, int2_loop
+     - 3 each
+     - 0.2 to 0.9
+     - 2.0, 1.3, 1.0, 0.8
+     - under 3.5, powerup 83.4 to 85.0
+
+Every run took about a quarter to a third longer than the same run in the
+run of d28b71f (the test runs that did not stop took 22.3 to 24.6 minutes
+against 17.0 to 19.5, and all but the first two started after make test
+had ended), with the same runs, the same stops and eight ngspice threads on
+eight cores in both. The cause of the
+slower threads was not measured. The run is 22.7 minutes over the 80 that
+we keep a run within and inside the 120-minute limit.
+
+Run of d28b71f
+--------------
+
 ``.ci/run`` on a clean clone of d28b71f with ``../shared`` beside it, on 8
 cores and an otherwise idle machine, took 80.6 minutes (4837 s, 15:00 to
 16:21), exit 0. That is 37 s over the 80 minutes that we keep a run

@@ -90,8 +90,9 @@ three of the six feedback capacitor units left out of the schematic and the
 layout by preamp_gain (51.6 dB), and the second integrator's sampling plate
 copied into the first by model_sndr (66.7 to 67.1 dB). The layout fault
 (one feedback unit's top plate left off its net) was caught by LVS. The whole
-run took 80.6 minutes on 8 cores, over the 30 minutes that CI aims at
-(`doc/ci_time.rst`). test and record run at a faster solver setting and
+run took 80.6 minutes on 8 cores, over the 30 minutes that CI aims at.
+The CI run of 152d0ae gave the same figures and took 102.7 minutes, every
+ngspice run a quarter to a third slower (`doc/ci_time.rst`). test and record run at a faster solver setting and
 repeat at a slightly tighter one after a "timestep too small" stop, which
 seven of the 22 runs did in that run (`doc/failures/channel_stops_advance.rst`).
 The crossings of the specification's ranges are in `doc/crossings.rst`.
