@@ -325,11 +325,11 @@ written in each run's folder, and add up to 743 minutes.
 
 Every run took about a quarter to a third longer than the same run in the
 run of d28b71f (the test runs that did not stop took 22.3 to 24.6 minutes
-against 17.0 to 19.5, and all but the first two started after make test
-had ended), with the same runs, the same stops and eight ngspice threads on
-eight cores in both. The cause of the
-slower threads was not measured. The run is 22.7 minutes over the 80 that
-we keep a run within and inside the 120-minute limit.
+against 17.0 to 19.5, and every test run started after make test had
+ended), with the same runs, the same stops and eight ngspice threads on
+eight cores in both. The cause of the slower threads was not measured. The
+run is 22.7 minutes over the 80 that we keep a run within and inside the
+120-minute limit.
 
 Run of d28b71f
 --------------

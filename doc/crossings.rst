@@ -105,8 +105,9 @@ uses one core. ``CROSSINGS_CORNERS`` narrows the corners.
      - Bench
      - Rows
    * - preamp_core
-     - preamp_ac, preamp_loop
-     - preamp_gain, preamp_bandwidth, preamp_highpass, preamp_phase_margin
+     - preamp_ac, preamp_noise, preamp_loop
+     - preamp_gain, preamp_bandwidth, preamp_highpass, preamp_noise,
+       preamp_phase_margin
    * - integ1 and its OTA
      - int1_loop
      - int1_loop_margin, int1_cm_loop_margin
@@ -124,8 +125,9 @@ The comparator, clockgen and testmux have no bench shorter than the
 whole-channel ``test``, which takes 15 to 25 minutes a run, so it has its own
 target. ``CROSSINGS_CHANNEL_CORNERS`` picks its corners.
 
-The sweep holds no noise bench, and the noise row preamp_noise fails with
-fast transistors at 1.08 V, 85 C and at 1.32 V, -20 C.
+preamp_noise joined the sweep after the runs of the Results section below,
+and its figures are in the section Input noise at the end. The noise row
+fails at four of the ten crossings, all with fast PMOS.
 
 Every run writes what signoff printed, its exit status and its CPU time to
 ``build/crossings/short/BENCH.CORNER.txt`` (``build/crossings/channel/`` for
@@ -534,3 +536,33 @@ ss_cold     15.009         6.551            0            tight retry after a sto
 tt, 200 fF  10.146         9.836            0            fast setting, 16.0 min
                                                          and 1.2 min of model stage
 ==========  =============  ===============  ===========  ==========================
+
+Input noise
+-----------
+
+``make crossings CROSSINGS_BENCHES=preamp_noise CROSSINGS_JOBS=8`` on the
+cells of 0cefc04, on the extracted core, run on 2026-12-26, took 40 s of
+wall clock and 3.1 CPU minutes for 10 runs and exited 1 with 4 of the 10
+figures missed:
+
+============  ===  =======  ========  ========  ===========  ======
+Corner        MOS  vdd (V)  temp (C)  res, cap  vn_uvrms     Status
+                                                (at most 4)
+============  ===  =======  ========  ========  ===========  ======
+ss_hot        ss   1.08     85        wcs       3.735        met
+ff_cold       ff   1.32     -20       bcs       4.111        missed
+ff_hot_low    ff   1.08     85        bcs       4.611        missed
+ss_cold_high  ss   1.32     -20       wcs       3.078        met
+ss_cold_bcs   ss   1.08     -20       bcs       3.148        met
+ff_hot_wcs    ff   1.32     85        wcs       4.160        missed
+sf_hot_low    sf   1.08     85        typical   4.109        missed
+fs_hot_low    fs   1.08     85        typical   3.844        met
+sf_cold_high  sf   1.32     -20       typical   3.543        met
+fs_cold_high  fs   1.32     -20       typical   3.248        met
+============  ===  =======  ========  ========  ===========  ======
+
+Every corner that misses has fast PMOS, which is the type of the input pair
+and of the bias chains: sf_hot_low (slow NMOS, fast PMOS) misses where
+fs_hot_low meets the row. Fast PMOS is not enough alone: sf_cold_high, at
+-20 C and 1.32 V, meets it with 3.543 uVrms. None is worse than ff_hot's 4.615 uVrms in the
+CI run of 152d0ae, so the row keeps that figure on ``signoff/pending``.

@@ -115,8 +115,8 @@ finding stands on ``signoff/pending``.
        a side at tt with Cin at 80 pF (noise breakdown of ``preamp_noise``
        at tt). Cin is now 120 pF a side (see
        ``doc/failures/preamp_noise.rst``).
-     - ``preamp_noise`` at every corner. It is missed with fast transistors
-       and listed.
+     - ``preamp_noise`` at every corner. It is missed with fast PMOS and
+       listed (``doc/crossings.rst``, Input noise).
    * - R11
      - Arithmetic slips in the power table, the gain budget and the area.
      - low

@@ -9,8 +9,8 @@ crossings_all_corners := $(shell awk -F'"' '/^\[\[corner\]\]/ {corner = 1} corne
 CROSSINGS_CORNERS ?= $(crossings_all_corners)
 CROSSINGS_CHANNEL_CORNERS ?= $(crossings_all_corners)
 
-# Shortest bench of each block: preamp_core, integ1 with its OTA, integ2, bias
-CROSSINGS_BENCHES := preamp_ac preamp_loop int1_loop int2_loop bias_startup
+# Shortest bench of each block: preamp_core (and its noise), integ1 with its OTA, integ2, bias
+CROSSINGS_BENCHES := preamp_ac preamp_noise preamp_loop int1_loop int2_loop bias_startup
 
 # comparator, clockgen and testmux are only in the whole-channel test bench
 CROSSINGS_CHANNEL_BENCHES := test

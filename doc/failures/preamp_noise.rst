@@ -46,6 +46,6 @@ The row is met at tt (3.80 uVrms) and ss_cold (3.12 uVrms) and missed at
 ff_hot (4.97 uVrms), where the gate current is 0.30 nA and each side carries
 7.5 uV2 in its input device and 4.6 uV2 in its chain. A larger pair lowers
 the 1/f noise but raises the gate current (attempt 3), and the white part
-falls only with more Cin or a larger chain drop. With fast transistors the
-row also fails at 1.08 V, 85 C and at 1.32 V, -20 C. The row stays on
-``signoff/pending`` with its best figure.
+falls only with more Cin or a larger chain drop. The row also fails at the
+four crossing corners with fast PMOS (``doc/crossings.rst``, Input noise).
+The row stays on ``signoff/pending`` with its best figure.

@@ -50,8 +50,8 @@ the recommended rules, LVS, extraction, the own row core_gain at 45.82,
 | preamp_gain (dB) | 45 to 47 | 45.82 | 45.72 | 45.64 | extracted core | met |
 | preamp_bandwidth (kHz) | at least 8 | 44.3 | 36.3 | 55.5 | extracted core | met |
 | preamp_highpass (Hz) | at most 100 | 12.4 | 3.3 | 26.9 | extracted core | met |
-| preamp_noise (uVrms) | at most 4 | 3.66 | 3.09 | 4.61 | extracted core | missed with fast transistors (ff_hot, and failing at 1.08 V, 85 C and at 1.32 V, -20 C) |
-| preamp_thd (dB) | at most -60 | -66.2 | -67.3 | -81.8 at tt phase timing; the same bench has read -62.9 at ff_hot (`doc/ci_time.rst`) | extracted core | met |
+| preamp_noise (uVrms) | at most 4 | 3.66 | 3.09 | 4.61 | extracted core | missed with fast PMOS (ff_hot, and failing at the crossings ff_cold, ff_hot_low, ff_hot_wcs and sf_hot_low, `doc/crossings.rst`) |
+| preamp_thd (dB) | at most -60 | -66.2 | -67.3 | -81.8 at tt phase timing; the same bench has read -62.9 at ff_hot, on the cells of 95f3079 (`doc/ci_time.rst`) | extracted core | met |
 | preamp_phase_margin (deg) | at least 55 | 111.8 | 108.4 | 116.4 | extracted core | met |
 | channel_power (uW) | at most 220, tt | 157.8 | | | extracted core | met |
 | record_typical (tone_corr) | at least 0.9, tt | 0.9997 | | | extracted core | met |
@@ -90,9 +90,9 @@ three of the six feedback capacitor units left out of the schematic and the
 layout by preamp_gain (51.6 dB), and the second integrator's sampling plate
 copied into the first by model_sndr (66.7 to 67.1 dB). The layout fault
 (one feedback unit's top plate left off its net) was caught by LVS. The whole
-run took 80.6 minutes on 8 cores, over the 30 minutes that CI aims at.
-The CI run of 152d0ae gave the same figures and took 102.7 minutes, every
-ngspice run a quarter to a third slower (`doc/ci_time.rst`). test and record run at a faster solver setting and
+run took 80.6 minutes on 8 cores, over the 30 minutes that CI aims at; the
+later whole runs and their times are in `doc/ci_time.rst`. test and record
+run at a faster solver setting and
 repeat at a slightly tighter one after a "timestep too small" stop, which
 seven of the 22 runs did in that run (`doc/failures/channel_stops_advance.rst`).
 The crossings of the specification's ranges are in `doc/crossings.rst`.
