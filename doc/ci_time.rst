@@ -263,6 +263,75 @@ time, so the deck stays at gear.
 Latest whole run
 ----------------
 
+``.ci/run`` on a clean clone of eed3a6b with ``../shared`` beside it, on 8
+cores and an otherwise idle machine, took 108.5 minutes (6511 s, 06:19 to
+08:08), exit 0. make test passed 191 of 191 and was done 59 s in.
+``signoff run signoff/channel.toml`` took 6504 s (spec 6375 s, then both
+faults in 128 s) and ended SIGNOFF OPEN with 21 of 27 rows met and both
+faults caught, with the figures of the run of d28b71f; ``signoff run
+signoff/preamp_core.toml`` took 35 s and ended SIGNOFF PASS. The same seven
+channel runs stopped at the fast setting as in the two runs below and
+reached their end at ``xtrtol 5``. The minutes are wall clock of one
+ngspice thread each, from the first and last file written in each run's
+folder, and add up to 793 minutes.
+
+.. list-table:: Runs of that ``signoff run signoff/channel.toml``
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+     - Sum (min)
+     - From, to (min into the CI run)
+   * - test
+     - 9 corner runs and 10 mismatch samples
+     - at the fast setting 27.6 to 31.0 for the corner runs, model stage
+       included, and 20.5 to 23.8 for the samples; the three ff_hot runs,
+       ss_cold at vtest -0.2 and 0 and mismatch sample 2 at vtest -0.2 ran
+       again at ``xtrtol 5``, 23.4 to 53.2 in all
+     - 517.0
+     - 4.8, 106.4
+   * - record
+     - 3
+     - 54.3 at tt, 52.0 at ff_hot; ss_cold ran again at ``xtrtol 5``,
+       76.1 in all
+     - 182.4
+     - 0.6, 76.7
+   * - preamp_thd
+     - 3
+     - 22.3 to 24.1
+     - 68.9
+     - 0.2, 24.5
+   * - model
+     - 3
+     - 1.8 to 2.0
+     - 5.6
+     - 86.9, 90.6
+   * - preamp_ac
+     - 3 corner runs and 20 mismatch samples at tt
+     - 0.2 to 0.6
+     - 6.1
+     - 0.2, 94.0
+   * - bias_startup, int1_loop
+     - 9 and 3
+     - 0.1 to 1.4
+     - 4.1 and 4.0
+     - 0.8, 5.8
+   * - preamp_powerup, preamp_noise, preamp_loop, int2_loop
+     - 3 each
+     - 0.1 to 1.1
+     - 2.0, 1.1, 0.9, 0.8
+     - under 3.2, powerup 90.3 to 92.0
+
+The test corner runs, which ran first, took longer than the samples after
+them: those that did not stop took 27.6 to 31.0 minutes and the samples
+20.5 to 23.8, against 17.0 to 19.5 for both in the run of d28b71f. The
+cause of the slower threads was not measured. The run is 28.5 minutes over
+the 80 that we keep a run within and inside the 120-minute limit.
+
+Run of 152d0ae
+--------------
+
 ``.ci/run`` on a clean clone of 152d0ae with ``../shared`` beside it, on 8
 cores and an otherwise idle machine, took 102.7 minutes (6161 s, 04:25 to
 06:07), exit 0. It is the first run with make test beside the sign-off
